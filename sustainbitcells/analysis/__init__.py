@@ -1,0 +1,1 @@
+"""Analysis used by the bench post scripts."""

@@ -1,0 +1,101 @@
+"""Layout shapes and the Magic Tcl writer"""
+
+from dataclasses import dataclass, field
+
+from .tech import snap
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty {self.layer} rectangle {self.x0} {self.y0} {self.x1} {self.y1}")
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    use: str = "signal"
+
+
+@dataclass
+class Layout:
+    """Shapes of one cell in um, written out as a Magic Tcl script."""
+
+    name: str
+    width: float
+    height: float
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    site: str = ""
+    symmetry: str = "X Y"
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.rects.append(Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1)))
+
+    def centred(self, layer, x, y, width, height):
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, text, layer, x0, y0, x1, y1, use="signal"):
+        self.labels.append(Label(text, layer, snap(x0), snap(y0), snap(x1), snap(y1), use))
+
+    def mirrored(self, centre_x):
+        """Copy every rectangle mirrored about the vertical line x = centre_x."""
+        for item in list(self.rects):
+            self.rect(item.layer, 2 * centre_x - item.x1, item.y0, 2 * centre_x - item.x0, item.y1)
+
+    def tcl(self, mag_dir, gds_path, lef_path):
+        lines = ["drc off", f"cd {mag_dir}", f"load {self.name} -silent", "select top cell", "erase *"]
+
+        # set the abutment box, which Magic reads in lambda (0.01 um)
+        lines.append(f'property FIXED_BBOX "0 0 {self.width * 100:g} {self.height * 100:g}"')
+
+        # paint wells and diffusion first, contacts last
+        order = {layer: rank for rank, layer in enumerate(PAINT_ORDER)}
+        for item in sorted(self.rects, key=lambda r: order.get(r.layer, len(order))):
+            lines.append(f"box {item.x0}um {item.y0}um {item.x1}um {item.y1}um")
+            lines.append(f"paint {item.layer}")
+
+        # label every port
+        for index, item in enumerate(self.labels, start=1):
+            lines.append(f"box {item.x0}um {item.y0}um {item.x1}um {item.y1}um")
+            lines.append(f"label {item.text} FreeSans 0.1um 0 0 0 c {item.layer}")
+            lines.append(f"port make {index}")
+            lines.append(f"port use {item.use}")
+            lines.append("port class inout")
+
+        # set the LEF properties
+        lines.append("property LEFclass CORE")
+        if self.site:
+            lines.append(f"property LEFsite {self.site}")
+        lines.append(f'property LEFsymmetry "{self.symmetry}"')
+
+        # write the views
+        lines += [
+            f"save {self.name}",
+            f"gds write {gds_path}",
+            f"lef write {lef_path}",
+            "quit -noprompt",
+        ]
+        return "\n".join(lines) + "\n"
+
+
+PAINT_ORDER = (
+    "nwell", "pwell",
+    "ndiff", "pdiff", "psd", "nsd",
+    "poly",
+    "nmoslvt", "pmoslvt",
+    "ndc", "pdc", "psc", "nsc", "pc",
+    "li", "mcon", "m1", "via1", "m2",
+)
