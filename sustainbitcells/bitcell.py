@@ -1,6 +1,6 @@
 """6T bitcell generator"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import tech as rule
 from .layout import Layout
@@ -212,3 +212,27 @@ def draw(name: str, sizes: Sizes) -> Layout:
     layout.label("Q", "li", cell.q_p, bar_mid - 0.05, q_p_right, bar_mid + 0.05)
     layout.label("QB", "li", qb_bar, bar_mid - 0.05, qb_bar + contact, bar_mid + 0.05)
     return layout
+
+
+def uniform_upsize(sizes: Sizes, upsize: float) -> Sizes:
+    """Return the sizes with every length longer by upsize."""
+    return replace(sizes, l_pd=rule.snap(sizes.l_pd + upsize), l_pu=rule.snap(sizes.l_pu + upsize),
+                   l_pg=rule.snap(sizes.l_pg + upsize))
+
+
+def largest_uniform_upsize(base: Sizes, limit: float, stop: float = 0.5) -> float:
+    """Return the largest uniform upsize on the 5 nm grid whose area over base stays within limit."""
+    base_area = footprint(base)[2]
+    steps = round(stop / rule.GRID)
+    best = None
+    for step in range(steps + 1):
+        upsize = rule.snap(step * rule.GRID)
+        if footprint(uniform_upsize(base, upsize))[2] / base_area <= limit:
+            best = upsize
+        else:
+            break
+    if best is None:
+        raise ValueError(f"the base cell itself exceeds an area ratio of {limit}")
+    if best == rule.snap(steps * rule.GRID):
+        raise ValueError(f"the area ratio stays within {limit} up to the end of the search at {stop} um")
+    return best

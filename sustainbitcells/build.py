@@ -7,7 +7,8 @@ from pathlib import Path
 from . import bitcell, magic, sizing, tapstrap
 
 BITCELLS = ("bitcell_minl", "bitcell", "bitcell_ratio")
-TAP_HEIGHT_OF = "bitcell"
+STRAP_OF = {"tapstrap": "bitcell", "tapstrap_minl": "bitcell_minl", "tapstrap_ratio": "bitcell_ratio"}
+STRAPS = tuple(STRAP_OF)
 
 
 def layouts(sizes):
@@ -16,7 +17,7 @@ def layouts(sizes):
     if missing:
         raise ValueError(f"sizing file lacks {', '.join(missing)}")
     cells = [bitcell.draw(name, sizes[name]) for name in BITCELLS]
-    cells.append(tapstrap.draw("tapstrap", sizes[TAP_HEIGHT_OF]))
+    cells += [tapstrap.draw(name, sizes[STRAP_OF[name]]) for name in STRAPS]
     return cells
 
 

@@ -23,21 +23,24 @@ def draw(name: str, sizes: Sizes) -> Layout:
     centre = span / 2
     layout = Layout(name, span, top, site=f"{name}_site")
     n_mid = (cell.ndiff + cell.ndiff_top) / 2
-    p_mid = cell.pdiff + sizes.w_pu / 2
     wordline_m1 = VIA_HALF + rule.VIA1_ENCLOSE_END + rule.M1_SPACING
 
-    # wells at the bitcell's rows
-    layout.rect("nwell", 0, cell.nwell, span, cell.nwell_top)
+    # wells at the bitcell's rows, the n-well reaching past the shared N+ tap
+    nwell_top = top + TAP_HALF_LONG + rule.NWELL_ENCLOSE_NTAP
+    layout.rect("nwell", 0, cell.nwell, span, rule.snap_up(nwell_top))
     layout.rect("pwell", 0, 0, span, cell.nwell)
 
-    # P+ tap to VSS and N+ tap to VDD
-    layout.centred("psd", centre, n_mid, 2 * TAP_HALF_NARROW, 2 * TAP_HALF_LONG)
-    layout.centred("psc", centre, n_mid, rule.CONTACT, rule.CONTACT)
-    layout.centred("li", centre, n_mid, rule.CONTACT, 2 * LI_LONG_HALF)
+    # P+ tap to VSS on the bottom edge and N+ tap to VDD on the top edge
+    # Both taps are shared with the mirrored row. Kept on the edges, their
+    # implants never face a neighbour's implant of the same type across the
+    # gap between the bitcell's N+ and P+ bands.
+    layout.centred("psd", centre, 0, 2 * TAP_HALF_NARROW, 2 * TAP_HALF_LONG)
+    layout.centred("psc", centre, 0, rule.CONTACT, rule.CONTACT)
+    layout.rect("li", centre - HALF_CONTACT, -LI_LONG_HALF, centre + HALF_CONTACT, n_mid + HALF_CONTACT)
     layout.centred("mcon", centre, n_mid, rule.MCON, rule.MCON)
-    layout.centred("nsd", centre, p_mid, 2 * TAP_HALF_NARROW, 2 * TAP_HALF_LONG)
-    layout.centred("nsc", centre, p_mid, rule.CONTACT, rule.CONTACT)
-    layout.rect("li", centre - HALF_CONTACT, p_mid - LI_LONG_HALF, centre + HALF_CONTACT, top + HALF_CONTACT)
+    layout.centred("nsd", centre, top, 2 * TAP_HALF_NARROW, 2 * TAP_HALF_LONG)
+    layout.centred("nsc", centre, top, rule.CONTACT, rule.CONTACT)
+    layout.centred("li", centre, top, rule.CONTACT, 2 * LI_LONG_HALF)
     layout.centred("mcon", centre, top, rule.MCON, rule.MCON)
 
     # rails and wordline feedthrough on metal 1

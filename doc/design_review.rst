@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan of sram16x16 was reviewed before the first cell was drawn, and a
+second review of the plan followed. Each finding below is kept with its
+failing case, its fix and the test or run that covers it. Where that test
+belongs to a part that is not built yet, the part is named, and the open
+item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Dummy edge rows tied to VDD short every bitline and the replica
+       bitline to VDD, so no read discharges a bitline.
+     - high
+     - Dummy bitlines stay on the column untied, their WL at VSS and Q, QB
+       tied through the ports. The wordline is broken between the replica
+       column and column 0.
+     - The array's LVS and the pattern bench (array and block parts, not
+       built yet).
+   * - 2
+     - The sizing judged only tt, ss and ff. At fs and 125 C the hold SNM
+       mean minus 4 sigma was 9 mV for uniform +0.10 um.
+     - high
+     - The sweep judges every bitcell row at sf and fs, -40 and 125 C.
+     - The sizing sweep and the skewed-corner rows (next part).
+   * - 3
+     - An SNM of zero hid a cell with no second stable state.
+     - high
+     - Every SNM is signed and negative where a lobe is missing. The two
+       lobes are kept apart at the diagonal, so a lobe that crosses it never
+       lends its margin to the other side.
+     - ``tests/test_snm.py``: one-lobe curves in both orders give a
+       negative SNM, ideal curves in both orders give the hand-computed
+       square. The bench ``cell`` prints the signed figure.
+   * - 4
+     - The N-curve row compared the same equilibria twice and could not
+       catch a lost 1/sqrt(2) or a swapped lobe.
+     - high
+     - One instance per sample. The SNM is found a second time from
+       N-curves under series noise, and the row ``snm_check`` holds the gap.
+     - The full bench ``cell`` with planted errors in a copy of the
+       analysis (next part).
+   * - 5
+     - The write need was a DC criterion, while writes are 100 ns pulses.
+     - high
+     - ``write_boost_mv`` is found on a transient within the write window,
+       with the DC need printed beside it.
+     - The full bench ``cell`` and two transient writes at the need and
+       5 mV below (next part).
+   * - 6
+     - The boost window was empty at the smallest upsize.
+     - high
+     - The sweep keeps the 4 sigma need below about 75 mV, or the kick
+       capacitor tracks the load.
+     - The ``boost_headroom`` goals and the crossing run (later parts).
+   * - 7
+     - Replica timing left the 4 sigma cell below the sense amplifier's
+       offset.
+     - high
+     - At least 4 replica cells, a sense pair with a 4 sigma offset of at
+       most 30 mV, and a read margin row.
+     - The read margin row (column periphery part).
+   * - 8
+     - The CI plan added up to 65 minutes.
+     - high
+     - Every analysis of a sample runs in one ngspice process, rival
+       benches run outside CI, and faults aim at one corner.
+     - The wall times of each CI step in the README.
+   * - 9
+     - The area row caps the uniform upsize near 0.06 um, and the plan
+       could not tell the area of a size without drawing it.
+     - medium
+     - ``sustainbitcells.bitcell.footprint`` gives width, height and area
+       for any lengths and widths, and ``largest_uniform_upsize`` the
+       largest uniform upsize within an area ratio.
+     - ``tests/test_area.py`` holds the footprint to the drawn LEF and GDS
+       of all three variants. The ``area_ratio`` goal is judged by
+       ``signoff run``.
+   * - 10
+     - The first planted fault (access length back to the least) cannot
+       fail its target row.
+     - medium
+     - None to the design. The fault is kept and its miss is listed.
+     - The ``[[fault]]`` entry and its pending row (next part).
+   * - 11
+     - Hold SNM mean minus 4 sigma moved by 6 mV (one standard deviation)
+       between seed sets and with the device order.
+     - medium
+     - Every pick keeps two standard deviations of margin over several seed
+       sets and is confirmed on the extracted cell.
+     - The sizing sweep's report (next part).
+   * - 12
+     - At the default gmin of 1e-12 S the leakage figure read ngspice's own
+       conductance.
+     - medium
+     - Every analysis runs with gmin at most 1e-15 S.
+     - ``tests/test_gmin.py`` runs one leakage at 1e-15 and 1e-18 S and
+       fails if they differ by more than 5 %.
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of the parts they concern
+is built yet, so each rule is written into the part's description in
+:doc:`sram16x16` and each case stands in ``signoff/pending`` until its part
+and row exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Failing case
+     - Rule
+     - Covered by
+   * - 1
+     - Nothing holds A, D and WE through the cycle, so inputs that move
+       after the rising edge of CLK write a second word.
+     - A, D and WE are latched, transparent while CLK is low and closed
+       while it is high, with setup and hold times in the datasheet.
+     - The pattern bench, which moves every input right after the hold
+       time (block part).
+   * - 2
+     - A checkerboard passes with a decoder that reaches only two rows.
+     - D[3:0] of each checkerboard word is XORed with its address in both
+       passes, so all 16 words differ, and all words are written before
+       any is read.
+     - The pattern bench (block part).
+   * - 3
+     - Boost headroom is judged on the highest peak, so a boost that
+       decays within the write window passes.
+     - The peak stays held to 100 mV, and an own row per corner holds the
+       least boost kept through 100 ns, over every wordline and write, at
+       or above that corner's 4 sigma need.
+     - The own rows ``boost_held_tt``, ``boost_held_ss`` and
+       ``boost_held_ff`` (row periphery and block parts).
+   * - 4
+     - The least clock high time follows the write alone, so a slow
+       replica column at ss lets precharge start before sense enable.
+     - The datasheet's least high time is the greater of the full write
+       time and the ss read time with a 4 sigma slow replica, up to
+       latched data, and an own row holds it.
+     - The own row ``clock_high_time`` (block part).
