@@ -1,0 +1,3 @@
+* strap schematic with a fourth port
+.subckt tapstrap VDD VSS WL VPB
+.ends

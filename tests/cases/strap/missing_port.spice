@@ -1,0 +1,3 @@
+* strap schematic without WL
+.subckt tapstrap VDD VSS
+.ends

@@ -1,0 +1,2 @@
+* strap schematic cut short
+.subckt tapstrap VDD VSS WL

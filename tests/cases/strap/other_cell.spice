@@ -1,0 +1,3 @@
+* netlist of another cell
+.subckt tapstrap_other VDD VSS WL
+.ends

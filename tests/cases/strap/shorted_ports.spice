@@ -1,0 +1,3 @@
+* strap schematic with VSS wired onto VDD
+.subckt tapstrap VDD VDD WL
+.ends
