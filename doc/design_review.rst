@@ -104,9 +104,13 @@ First review
      - At the default gmin of 1e-12 S the leakage figure read ngspice's own
        conductance.
      - medium
-     - Every analysis runs with gmin at most 1e-15 S.
-     - ``tests/test_gmin.py`` runs one leakage at 1e-15 and 1e-18 S and
-       fails if they differ by more than 5 %.
+     - Every analysis runs with gmin at 1e-18 S. At ss and -40 C the
+       bitline leakage of one cell was 6.85e-16 A at 1e-15 S, 8.50e-17 A at
+       1e-18 S and 8.44e-17 A at 1e-21 S, so 1e-15 S was still too high for
+       this cell.
+     - ``tests/test_bench_cell.py`` runs the leakage at 1e-18 and 1e-21 S and
+       fails if they differ by more than 5 %. The same comparison at 1e-15
+       and 1e-18 S stays in as an expected failure.
 
 Second review
 -------------

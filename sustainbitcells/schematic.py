@@ -50,7 +50,12 @@ def variant(template: str, name: str, sizes: sizing.Sizes) -> str:
 
 
 def strap(template: str, name: str) -> str:
-    return template.replace("T {Well tap and strap cell}", f"T {{Well tap and strap cell {name}}}")
+    """Return the strap schematic under another cell name."""
+    title = "T {Well tap and strap cell}"
+    if title not in template:
+        raise SchematicError("strap template lacks its title text")
+    note = GENERATED.replace("bitcell_6t.sch and sizing/sizing.toml", "tapstrap.sch")
+    return template.replace(title, f"T {{Well tap and strap cell {name}}}") + f"T {{{note}}} 60 -140 0 0 0.3 0.3 {{}}\n"
 
 
 def schematics(sizes=None):
