@@ -133,26 +133,97 @@ and row exist.
        after the rising edge of CLK write a second word.
      - A, D and WE are latched, transparent while CLK is low and closed
        while it is high, with setup and hold times in the datasheet.
-     - The pattern bench, which moves every input right after the hold
-       time (block part).
+     - Own rows ``late_input_errors``, ``late_input_bits`` and
+       ``input_hold`` of the pattern bench (block part).
    * - 2
      - A checkerboard passes with a decoder that reaches only two rows.
      - D[3:0] of each checkerboard word is XORed with its address in both
        passes, so all 16 words differ, and all words are written before
        any is read.
-     - The pattern bench (block part).
+     - Own row ``pattern_words`` and the row ``pattern_errors`` (block
+       part).
    * - 3
      - Boost headroom is judged on the highest peak, so a boost that
        decays within the write window passes.
      - The peak stays held to 100 mV, and an own row per corner holds the
        least boost kept through 100 ns, over every wordline and write, at
        or above that corner's 4 sigma need.
-     - The own rows ``boost_held_tt``, ``boost_held_ss`` and
-       ``boost_held_ff`` (row periphery and block parts).
+     - Own rows ``boost_held_tt``, ``boost_held_ss``, ``boost_held_ff``
+       and ``boost_held_tt_lowc`` with their headroom goals (row periphery
+       and block parts).
    * - 4
      - The least clock high time follows the write alone, so a slow
        replica column at ss lets precharge start before sense enable.
      - The datasheet's least high time is the greater of the full write
        time and the ss read time with a 4 sigma slow replica, up to
        latched data, and an own row holds it.
-     - The own row ``clock_high_time`` (block part).
+     - Own row ``clock_high_slack_ss`` (block part).
+
+Review of the first cells
+-------------------------
+
+The change that added the strap cell of each variant, bench cell with gmin
+at 1e-18 S, and the rules above was given to one more reviewer with the plan
+and the issues. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The clock high time was defined as the greater of the write window
+       and the slow read, so its slack could never be negative, and the
+       pattern bench had no slow replica.
+     - high
+     - The datasheet gives one fixed high time, and the bench reads at that
+       time with the replica cells lowered to mean minus 4 sigma of the mean
+       of k cells.
+     - Own row ``clock_high_slack_ss`` (block part).
+   * - 2
+     - A block without latches could state a hold time as long as the clock
+       high time, the setup time was never tested, and a run that compared
+       no bits passed.
+     - medium
+     - Hold time at most 1 ns, a wrong value until the setup time in some
+       cycles, reads and writes mixed, and a bits-compared row.
+     - Own rows ``input_hold``, ``late_input_errors`` and
+       ``late_input_bits`` (block part).
+   * - 3
+     - Low capacitance, where the kick gives least, comes only with ff, so
+       a tt die at low capacitance could miss its need with every goal met.
+     - medium
+     - Own corner ``tt_lowc`` with its held-boost row and goal.
+     - Row ``boost_held_tt_lowc`` and goal ``boost_held_headroom_tt_lowc``
+       (block part).
+   * - 4
+     - The window of the held boost was not defined.
+     - low
+     - The 100 ns run from the kick, with the wordline high to the end.
+     - The rows ``boost_held`` (block part).
+   * - 5
+     - A tile of two bitcell columns never abuts two left edges, so a
+       bitline near the left edge would pass every tile and fail the array.
+     - medium
+     - The tile check draws 3 rows of 8 alternately mirrored columns
+       between straps, the strap pitch of the array.
+     - ``tests/test_tile.py``, which also checks that the tile holds both
+       column abutments.
+   * - 6
+     - A strap whose WL feedthrough is cut in the middle could pass the
+       strap check.
+     - low
+     - None needed. The check fails on any node that is on no port.
+     - ``tests/test_strapcheck.py`` draws a strap with a cut feedthrough and
+       it fails.
+   * - 7
+     - A deck of bare devices without junction areas and perimeters reads a
+       fixed junction current at ss about 100 times the channel leakage.
+     - low
+     - The xschem netlists carry ad, as, pd and ps, and the gmin test runs
+       on them.
+     - ``tests/test_schematic.py`` fails if a device lacks them.

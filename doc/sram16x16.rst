@@ -44,9 +44,16 @@ Input latches
 A, D and WE pass through latches that are transparent while CLK is low and
 closed while it is high. The decoder, the write drivers and the boost control
 therefore see the values at the rising edge for the whole cycle, even when
-you drive the inputs from flip-flops on the same clock. The datasheet will
-state the setup and hold times of these latches, and the pattern bench
-changes every input right after the hold time.
+you drive the inputs from flip-flops on the same clock. The datasheet states
+the setup and hold times of these latches, and the hold time must be at most
+1 ns (own row ``input_hold``).
+
+The pattern bench has a pass with late inputs, in which reads and writes are
+mixed so that WE changes often. In every cycle of that pass the inputs move
+to other values right after the hold time, and in some cycles they carry a
+wrong value until the setup time before the next edge. No bit may be read
+back wrong (own row ``late_input_errors``), and at least 512 bits must be
+compared in that pass (own row ``late_input_bits``).
 
 Write cycle
 -----------
@@ -54,25 +61,36 @@ Write cycle
 With WE high at the rising edge, the write drivers pull one bitline of each
 column to VSS and the selected wordline rises to VDD. The boost rail VWL is
 then disconnected from VDD and kicked by a capacitor, so the wordline rises
-above VDD for the 100 ns write window.
+above VDD. The wordline stays high for 100 ns after the kick, which is the
+write window of the bitcell's write need.
 
 Two limits hold the boost. The highest rise of any wordline must stay at or
 under 100 mV at every corner (rows ``wl_boost_tt``, ``wl_boost_ss`` and
-``wl_boost_ff``). The boost held throughout the 100 ns window, taken as the
-least rise over that window of every written wordline in every write, must
-stay at or above the 4 sigma write need of the same corner (own rows
-``boost_held_tt``, ``boost_held_ss`` and ``boost_held_ff``). A boost that
-peaks high and then leaks away therefore fails even when its peak passes.
+``wl_boost_ff``). The held boost, taken as the least rise over the 100 ns
+from the kick of every written wordline in every write, must stay at or
+above the 4 sigma write need of the same process (own rows
+``boost_held_tt``, ``boost_held_ss``, ``boost_held_ff`` and their
+``boost_held_headroom`` goals). A boost that peaks high and then leaks away
+therefore fails even when its peak passes.
+
+The specification pairs low capacitance only with ff, where writes are
+easy, while the kick capacitor gives least boost at low capacitance. The own
+corner ``tt_lowc`` (tt, 27 C, low R and C) therefore holds the held boost at
+low capacitance against the tt need (row ``boost_held_tt_lowc`` and goal
+``boost_held_headroom_tt_lowc``).
 
 Read cycle and clock
 --------------------
 
 The wordline rises with the replica wordline, and sense enable fires when
-the replica bitline crosses its detector's threshold. The least clock high
-time in the datasheet is the greater of two times: the full write window,
-and the read time at ss and -40 C with a replica column 4 sigma slow, up to
-data held in the output latches. The own row ``clock_high_time`` holds the
-pattern bench's clock to that figure.
+the replica bitline crosses its detector's threshold. The datasheet gives the
+least clock high time as one fixed number, the greater of the write window
+and the read time at ss and -40 C with a slow replica column, up to data held
+in the output latches. The bench runs the read at that fixed high time with
+the k replica cells made slow on purpose, their read current lowered to the
+mean minus 4 sigma of the mean of k cells from the ``iread_log`` statistics.
+The own row ``clock_high_slack_ss`` holds the fixed high time less that read
+time at or above 0 ns.
 
 Pattern test
 ------------
@@ -81,5 +99,5 @@ The pattern bench starts from unknown cell states, writes all 16 words, reads
 all 16 back, writes the inverse data and reads again. The data is a
 checkerboard whose low four bits are XORed with the word's address, so that
 every word differs from every other and a decoder fault that maps two
-addresses onto one row is read back wrong. Every word is written before any
-word is read.
+addresses onto one row is read back wrong (own row ``pattern_words``). Every
+word is written before any word is read. The pass with late inputs follows.

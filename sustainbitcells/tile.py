@@ -15,7 +15,8 @@ from .build import BITCELLS, STRAP_OF
 from .magic import MagicError, magicrc
 
 STRAP_FOR = {bitcell: strap for strap, bitcell in STRAP_OF.items()}
-ROW_COUNTS = (2, 3)
+ROW_COUNTS = (3,)
+COLUMNS = 8
 LAMBDA_UM = 0.01
 DRC_MARGIN_UM = 5
 TIMEOUT = 600
@@ -90,20 +91,24 @@ def find_view(cell, search_dirs):
     raise TileError(f"no {cell}.mag in {', '.join(str(folder) for folder in search_dirs)}")
 
 
-def arrangement(bitcell, strap, rows, search_dirs):
-    """Place rows of two mirrored bitcell columns between two strap columns."""
+def arrangement(bitcell, strap, rows, search_dirs, columns=2):
+    """Place rows of mirrored bitcell columns between two strap columns."""
     if rows < 1:
         raise TileError("a tile needs at least one row")
+    if columns < 1:
+        raise TileError("a tile needs at least one bitcell column")
     boxes = {cell: abutment(find_view(cell, search_dirs)) for cell in (bitcell, strap)}
     sizes = {cell: (box[2] - box[0], box[3] - box[1]) for cell, box in boxes.items()}
     height = sizes[bitcell][1]
     if abs(sizes[strap][1] - height) > 1e-6:
         raise TileError(f"{strap} is {sizes[strap][1]} um high, {bitcell} {height} um")
 
-    # Flip the second bitcell column in X but neither strap, so each edge
-    # of the strap faces the bitcell's left edge once.
-    columns = [("left strap", strap, False), ("column 0", bitcell, False),
-               ("column 1", bitcell, True), ("right strap", strap, False)]
+    # Flip every odd bitcell column in X but neither strap. With an even
+    # count of columns both edges of the strap face the bitcell's left edge,
+    # and the bitcells abut right edge to right edge and left to left.
+    columns = ([("left strap", strap, False)]
+               + [(f"column {index}", bitcell, index % 2 == 1) for index in range(columns)]
+               + [("right strap", strap, False)])
 
     # flip odd rows in Y, so rows share top and bottom edges in turn
     placements = []
@@ -332,15 +337,15 @@ def check(name, placements, search_dirs, out_dir):
     return result
 
 
-def tile_name(bitcell, rows):
-    return f"tile_{bitcell}_{rows}x2"
+def tile_name(bitcell, rows, columns=COLUMNS):
+    return f"tile_{bitcell}_{rows}x{columns}"
 
 
-def check_variant(bitcell, rows, mag_dir, out_dir):
+def check_variant(bitcell, rows, mag_dir, out_dir, columns=COLUMNS):
     if bitcell not in STRAP_FOR:
         raise TileError(f"{bitcell} is not a library bitcell")
-    placements = arrangement(bitcell, STRAP_FOR[bitcell], rows, [mag_dir])
-    return check(tile_name(bitcell, rows), placements, [mag_dir], out_dir)
+    placements = arrangement(bitcell, STRAP_FOR[bitcell], rows, [mag_dir], columns)
+    return check(tile_name(bitcell, rows, columns), placements, [mag_dir], out_dir)
 
 
 def summary(result):
@@ -362,6 +367,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DRC of mirrored bitcell tiles between strap columns")
     parser.add_argument("--build", default="build", help="build folder holding mag/")
     parser.add_argument("--rows", type=int, nargs="+", default=list(ROW_COUNTS), help="row counts")
+    parser.add_argument("--columns", type=int, default=COLUMNS, help="bitcell columns between the straps")
     parser.add_argument("variants", nargs="*", help="bitcell variants (default: all)")
     args = parser.parse_args(argv)
     unknown = sorted(set(args.variants) - set(BITCELLS))
@@ -373,11 +379,12 @@ def main(argv=None):
     failed = []
     for bitcell in args.variants or BITCELLS:
         for rows in args.rows:
-            name = tile_name(bitcell, rows)
-            print(f"{name}: {rows} rows of {bitcell} between {STRAP_FOR[bitcell]} columns", flush=True)
+            name = tile_name(bitcell, rows, args.columns)
+            print(f"{name}: {rows} rows of {args.columns} {bitcell} columns between {STRAP_FOR[bitcell]} columns",
+                  flush=True)
             start = time.monotonic()
             try:
-                result = check_variant(bitcell, rows, build_dir / "mag", build_dir / "tile")
+                result = check_variant(bitcell, rows, build_dir / "mag", build_dir / "tile", args.columns)
             except TileError as error:
                 print(f"  FAIL: {error}", flush=True)
                 failed.append(name)

@@ -55,6 +55,18 @@ def test_netlist_sizes_follow_sizing_file(netlists, cell):
         assert float(width) == pytest.approx(getattr(sizes, f"w_p{key}"))
 
 
+@pytest.mark.parametrize("cell", BITCELLS)
+def test_netlist_devices_carry_junction_geometry(netlists, cell):
+    # Without ad, as, pd and ps the lvt models leave a fixed junction current
+    # that hides the channel leakage at ss.
+    text = (netlists / f"{cell}.spice").read_text().replace("\n+", " ")
+    devices = [line for line in text.splitlines() if line.startswith("XP")]
+    assert len(devices) == 6
+    for line in devices:
+        for key in ("ad=", "as=", "pd=", "ps="):
+            assert f" {key}" in line, f"{line.split()[0]} lacks {key}"
+
+
 @pytest.mark.parametrize("cell", STRAPS)
 def test_strap_netlist_has_ports_and_no_device(netlists, cell):
     lines = [line for line in (netlists / f"{cell}.spice").read_text().splitlines()

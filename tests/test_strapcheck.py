@@ -123,3 +123,23 @@ def test_garbled_extraction_fails(name, message):
 def test_unknown_extract_style_fails():
     with pytest.raises(StrapError, match="no resist classes"):
         resist_classes(technology(), "nostyle()")
+
+
+def test_split_feedthrough_fails(tmp_path):
+    from dataclasses import replace
+
+    from sustainbitcells import magic, sizing, tapstrap
+
+    # cut the WL feedthrough in the middle, so its right half floats
+    layout = tapstrap.draw("strap_split", sizing.load()["bitcell"])
+    wordline = next(rect for rect in layout.rects if rect.layer == "m1" and rect.x0 == 0
+                    and any(label.text == "WL" and rect.y0 <= label.y0 and label.y1 <= rect.y1
+                            for label in layout.labels))
+    layout.rects.remove(wordline)
+    middle = (wordline.x0 + wordline.x1) / 2
+    layout.rects += [replace(wordline, x1=round(middle - 0.1, 3)), replace(wordline, x0=round(middle + 0.1, 3))]
+    magic.build(layout, tmp_path)
+
+    problems = layout_problems("strap_split", [tmp_path / "mag"], tmp_path / "run", [])
+    show("strap_split", problems)
+    assert any("is on no port" in line for line in problems)

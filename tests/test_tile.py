@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sustainbitcells import build
-from sustainbitcells.tile import (STRAP_FOR, Placement, TileError, arrangement, check, check_variant,
+from sustainbitcells.tile import (COLUMNS, STRAP_FOR, Placement, TileError, arrangement, check, check_variant,
                                   read_magic_output, read_report, run_klayout, run_magic, summary)
 
 CASES = Path(__file__).parent / "cases" / "tile"
@@ -184,3 +184,12 @@ def test_bad_report_fails(name, message):
 def test_report_of_another_cell_fails():
     with pytest.raises(TileError, match="not tile_other"):
         read_report(CASES / "clean.lyrdb", "tile_other")
+
+
+def test_default_tile_holds_both_column_abutments(library):
+    placements = arrangement("bitcell", "tapstrap", 1, [library], COLUMNS)
+    flips = [item.flip_x for item in placements if item.cell == "bitcell"]
+    pairs = set(zip(flips, flips[1:]))
+    print(f"column flips {flips}")
+    assert (False, True) in pairs and (True, False) in pairs
+    assert placements[0].cell == placements[-1].cell == "tapstrap"

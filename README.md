@@ -65,7 +65,7 @@ of signoff can't serve this library, and own checks stand in for them:
 
 | item | what signoff does | own check that stands in |
 |---|---|---|
-| DRC of bitcell_minl and bitcell_ratio | one tap cell serves the whole library, so cells of another height are judged without taps | `python3 -m sustainbitcells.tile`: Magic's full rules and the kit's KLayout deck on tiles of 2 and 3 mirrored rows between strap columns, for every variant |
+| DRC of bitcell_minl and bitcell_ratio | one tap cell serves the whole library, so cells of another height are judged without taps | `python3 -m sustainbitcells.tile`: Magic's full rules and the kit's KLayout deck on a tile of 3 rows of 8 alternately mirrored bitcell columns between strap columns, for every variant |
 | LVS of the strap cells | refuses a schematic that holds no device | `python3 -m sustainbitcells.strapcheck`: Magic's extraction of each strap holds no device and keeps VDD, VSS and WL apart |
 
 Both stand-ins run in `make test` through pytest, and their rows stand in
@@ -102,3 +102,32 @@ The bitline leakage of one unaccessed cell at ss and -40 C was
 low enough for the leakage figures of this cell, and the benches use
 1e-18 S. The test at 1e-15 S stays in as an expected failure, and the test
 at 1e-18 S against 1e-21 S passes.
+
+## CI wall times
+
+Measured on a clean clone with an empty HOME, on this machine with `.ci/run`
+held to two cores by `taskset -c 0,1` (the steps of `make test` were timed
+one by one in the same way):
+
+| step | wall time |
+|---|---|
+| install apt and Python packages, check tools | 5 s |
+| `make netlists` | 0.4 s |
+| `make layouts` | 2.0 s |
+| pytest, with the tile and strap checks and the bench comparisons | 57 s |
+| `signoff run signoff/sram16x16.toml` (bench cell, 120 runs: 42 s) | 42 s |
+| whole `.ci/run` | 111 s |
+
+With all eight cores the whole `.ci/run` took 79 s.
+
+## Not built yet
+
+The full bench cell (write boost, read current, leakage, static power and the
+N-curve SNM), the sizing sweep, the planted faults, the array and its
+periphery, and the block with its pattern bench are not built yet. Their rows
+stand in `signoff/pending`, and `doc/sram16x16.rst` describes the block as it
+will be built. The planted faults of the plan (access length back to the
+least, a replica column drawn with another length, the guard ring removed)
+are not written yet either. signoff accepts no pending row for a fault that
+has no `[[fault]]` entry, so they are listed here until each comes with the
+part it tests.
