@@ -39,8 +39,8 @@ that everything that failed is listed in `signoff/pending`.
 
 Every width is 0.42 um. The lengths of bitcell (uniform upsize dL = 0.10 um)
 and bitcell_ratio (access upsize dLa = 0.20 um) are starting values until the
-sizing sweep chooses them. The areas are the `area_um2` figures of
-`signoff run signoff/sram16x16.toml`, and they equal the generator's
+sizing sweep chooses them. The areas are the `area_um2` figures of the
+sign-off run of 2026-12-24 (`doc/runs/signoff-2026-12-24.md`), and they equal the generator's
 `sustainbitcells.bitcell.footprint`, which `tests/test_area.py` holds to the
 drawn LEF and GDS.
 
@@ -80,8 +80,9 @@ and Q read. The static noise margin is the side of the largest square in the
 smaller lobe of the butterfly, and it is signed, so a cell with a missing
 lobe reads negative. Every analysis runs with gmin at 1e-18 S.
 
-Results of `signoff run signoff/sram16x16.toml` on the extracted bitcell
-(dL = 0.10 um), 40 samples at each corner, seeds 1 to 40:
+Results of the sign-off run of 2026-12-24 (`signoff run
+signoff/sram16x16.toml`, kept in `doc/runs/signoff-2026-12-24.md`) on the
+extracted bitcell (dL = 0.10 um), 40 samples at each corner, seeds 1 to 40:
 
 | corner | read SNM mean, sigma, mean - 4 sigma (mV) | hold SNM mean, sigma, mean - 4 sigma (mV) |
 |---|---|---|
@@ -92,8 +93,9 @@ Results of `signoff run signoff/sram16x16.toml` on the extracted bitcell
 Every SNM row is met: read SNM mean minus 4 sigma at least 0 mV and hold SNM
 mean minus 4 sigma at least 50 mV.
 
-Two tests compare the bench with other simulations. The nominal read SNM at
-tt of the schematic netlist, found by a plain deck with ideal sources and a
+Two tests compare the bench with other simulations, and the figures below
+are from their runs of 2026-12-24. The nominal read SNM at tt of the
+schematic netlist, found by a plain deck with ideal sources and a
 brute-force square search, was 168.96 mV against 169.00 mV from the bench on
 the extracted netlist (`tests/test_bench_cell.py`, which fails beyond 3 mV).
 The bitline leakage of one unaccessed cell at ss and -40 C was
@@ -111,7 +113,7 @@ one by one in the same way):
 
 | step | wall time |
 |---|---|
-| install apt and Python packages, check tools | 5 s |
+| check tools and install the Python packages | 5 s |
 | `make netlists` | 0.4 s |
 | `make layouts` | 2.0 s |
 | pytest, with the tile and strap checks and the bench comparisons | 57 s |
