@@ -116,11 +116,11 @@ one by one in the same way):
 | check tools and install the Python packages | 5 s |
 | `make netlists` | 0.4 s |
 | `make layouts` | 2.0 s |
-| pytest, with the tile and strap checks and the bench comparisons | 57 s |
+| pytest, with the tile and strap checks and the bench comparisons | 58 s |
 | `signoff run signoff/sram16x16.toml` (bench cell, 120 runs: 42 s) | 42 s |
-| whole `.ci/run` | 111 s |
+| whole `.ci/run` | 108 s |
 
-With all eight cores the whole `.ci/run` took 79 s.
+With all eight cores and HOME set to an empty string, the whole `.ci/run` took 74 s.
 
 ## Not built yet
 
