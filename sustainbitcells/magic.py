@@ -11,14 +11,33 @@ class MagicError(RuntimeError):
     pass
 
 
-def magicrc():
+def kit_file(description, *parts):
+    """Return a file of the sky130A kit's libs.tech folder."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise MagicError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    path = Path(root, "sky130A", "libs.tech", *parts)
     if not path.is_file():
-        raise MagicError(f"no Magic start-up file at {path}")
+        raise MagicError(f"no {description} at {path}")
     return path
+
+
+def magicrc():
+    return kit_file("Magic start-up file", "magic", "sky130A.magicrc")
+
+
+def run(script, cwd, log, what, timeout):
+    """Run Magic in batch on a Tcl script, keep its output in log and return the finished run."""
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+    try:
+        result = subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=timeout)
+    except FileNotFoundError as error:
+        raise MagicError("magic is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise MagicError(f"Magic ran past {timeout} s on {what}, see {log}") from error
+    log.write_text(result.stdout + result.stderr)
+    return result
 
 
 def build(layout: Layout, build_dir: Path, timeout=300):
@@ -39,14 +58,7 @@ def build(layout: Layout, build_dir: Path, timeout=300):
     script = folders["tcl"] / f"{layout.name}.tcl"
     script.write_text(layout.tcl(folders["mag"], views["gds"], views["lef"]))
     log = folders["log"] / f"{layout.name}.magic.log"
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
-    try:
-        result = subprocess.run(command, cwd=folders["mag"], capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise MagicError("magic is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise MagicError(f"Magic ran past {timeout} s on {layout.name}, see {log}") from error
-    log.write_text(result.stdout + result.stderr)
+    result = run(script, folders["mag"], log, layout.name, timeout)
 
     # refuse a failed run or an empty cell
     if result.returncode != 0:

@@ -1,17 +1,15 @@
 """Strap cell extraction check"""
 
 import argparse
-import os
 import re
 import shlex
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .build import STRAPS
-from .magic import MagicError, magicrc
+from . import magic
 
 PORTS = ("VDD", "VSS", "WL")
 TIMEOUT = 600
@@ -145,13 +143,10 @@ def read_ext(path):
 
 
 def technology():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StrapError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
-    if not path.is_file():
-        raise StrapError(f"no Magic technology file at {path}")
-    return path
+    try:
+        return magic.kit_file("Magic technology file", "magic", "sky130A.tech")
+    except magic.MagicError as error:
+        raise StrapError(str(error)) from error
 
 
 def resist_classes(tech_path, style):
@@ -224,16 +219,9 @@ def extract(cell, mag_dirs, run_dir):
     ]) + "\n")
     log = run_dir / f"{cell}.extract.log"
     try:
-        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
-        run = subprocess.run(command, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True,
-                             text=True, timeout=TIMEOUT)
-    except MagicError as error:
+        run = magic.run(script, run_dir, log, f"extracting {cell}", TIMEOUT)
+    except magic.MagicError as error:
         raise StrapError(str(error)) from error
-    except FileNotFoundError as error:
-        raise StrapError("magic is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise StrapError(f"Magic ran past {TIMEOUT} s extracting {cell}") from error
-    log.write_text(run.stdout + run.stderr)
 
     # refuse a failed run, a cell read from elsewhere or a missing output
     marked = [line[len(MARK):].split() for line in run.stdout.splitlines() if line.startswith(MARK)]

@@ -1,7 +1,6 @@
 """Mirrored bitcell tiles under DRC"""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -12,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .build import BITCELLS, STRAP_OF
-from .magic import MagicError, magicrc
+from . import magic
 
 STRAP_FOR = {bitcell: strap for strap, bitcell in STRAP_OF.items()}
 ROW_COUNTS = (3,)
@@ -228,16 +227,9 @@ def run_magic(name, placements, search_dirs, out_dir):
     script.write_text(tcl(name, placements, search_dirs, out_dir, views["gds"]))
     log = out_dir / f"{name}.magic.log"
     try:
-        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
-        run = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, capture_output=True,
-                             text=True, timeout=TIMEOUT)
-    except MagicError as error:
+        run = magic.run(script, out_dir, log, name, TIMEOUT)
+    except magic.MagicError as error:
         raise TileError(str(error)) from error
-    except FileNotFoundError as error:
-        raise TileError("magic is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise TileError(f"Magic ran past {TIMEOUT} s on {name}") from error
-    log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise TileError(f"Magic exited {run.returncode} on {name}, see {log}")
     try:
@@ -251,13 +243,10 @@ def run_magic(name, placements, search_dirs, out_dir):
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TileError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-    if not path.is_file():
-        raise TileError(f"no KLayout DRC deck at {path}")
-    return path
+    try:
+        return magic.kit_file("KLayout DRC deck", "klayout", "drc", "sky130A_mr.drc")
+    except magic.MagicError as error:
+        raise TileError(str(error)) from error
 
 
 def read_report(path, top=None):
