@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: all netlists layouts signoff test clean
+.PHONY: all netlists layouts signoff test study sweep clean
 
 all: netlists layouts signoff
 
@@ -22,6 +22,15 @@ test: netlists layouts
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# outside CI: the device study and Table I of the three cells
+study: netlists layouts
+	$(PYTHON) sizing/device_study.py
+	$(PYTHON) sizing/table1.py
+
+# outside CI: the sizing sweep, about two hours on eight cores
+sweep: netlists
+	$(PYTHON) sizing/sweep.py --write-sizing
 
 clean:
 	rm -rf build spec

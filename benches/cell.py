@@ -1,19 +1,37 @@
 #!/usr/bin/env python3
-# Bitcell butterfly bench
+# Bitcell bench
 
+import argparse
+import math
 import os
-import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sustainbitcells.analysis.curves import CurveError, read_sweep  # noqa: E402
-from sustainbitcells.analysis.snm import snm_from_files  # noqa: E402
+from sustainbitcells import splitcell  # noqa: E402
+from sustainbitcells.analysis import cellfigures, ncurve  # noqa: E402
+from sustainbitcells.analysis.curves import CurveError  # noqa: E402
+from sustainbitcells.analysis.search import SearchError, least_integer  # noqa: E402
+from sustainbitcells.analysis.snm import butterfly_snm  # noqa: E402
+from sustainbitcells.ngspice import NgspiceError, Session  # noqa: E402
 
 STEP = 1e-3
-CLOSED = 1e-3
+
+# The forcing path is a resistor so that it can be opened. Its current is
+# the difference of two node voltages times its conductance, so 1 mOhm left
+# a floor of 60 fA, which broke N-curves of the flat read curves at sf and
+# -40 C into false zeros. 10 Ohm lowers the floor below 1e-17 A, and every
+# curve is taken at the node's own voltage.
+CLOSED = 10.0
+
+# N-curves that only count their zeros take a coarser step. On sample 1 at
+# tt a 2 mV step gave the same noise lobes as 1 mV, while 5 mV missed the
+# last two zeros before they merge and lost 1.8 mV of a lobe.
+COUNT_STEP = 2e-3
 
 # An open forcing path must stay far below the smallest current in the cell.
 # At ss -40 C the nominal cell's pass gate leaks about 90 aA in hold, while
@@ -24,19 +42,34 @@ OPEN = 1e20
 # -40 C, while 1e-18 S agreed with 1e-21 S within 1 %, so every analysis
 # runs at 1e-18 S.
 GMIN = 1e-18
-DONE = "cell bench sweeps done"
 
-# sweep order: (file, forced node, read node)
-SWEEPS = [
-    ("hold_forward", "q", "qb"),
-    ("hold_reverse", "qb", "q"),
-    ("read_forward", "q", "qb"),
-    ("read_reverse", "qb", "q"),
-]
+# N-curves run past both rails so that the stable points lie inside the sweep.
+NCURVE_MARGIN = 0.05
+NOISE_RESOLUTION = 0.5e-3
+
+# write search bracket in mV and the write window
+BOOST_LOW = -200
+BOOST_HIGH = 300
+WINDOW = 100e-9
+EDGE = 1e-9
+WL_RISE = 10e-9
+SETTLE = 200e-9
+TRAN_STEP = 0.1e-9
+TRAN_MAX_STEP = 1e-9
+
+# condition: (WL, BL, BLB) as shares of VDD
+CONDITIONS = {"hold": (0, 0, 1), "read": (1, 1, 1), "standby": (0, 1, 1)}
 
 
 def progress(message):
     print(f"cell bench: {message}", file=sys.stderr, flush=True)
+
+
+def report(name, value):
+    """Print one figure as soon as it is known, so a later failure still leaves it in the log."""
+    if not math.isfinite(value):
+        fail(f"{name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
 
 
 def fail(message):
@@ -44,63 +77,190 @@ def fail(message):
     sys.exit(1)
 
 
-def deck(header, netlist, vdd):
-    lines = [
-        "* bitcell butterfly curves, hold then read",
+def deck(header, split_netlist, split_name, vdd):
+    return "\n".join([
+        "* bitcell bench, one instance for every analysis",
         f'.include "{header}"',
-        f'.include "{netlist}"',
+        f'.include "{split_netlist}"',
         f".options gmin={GMIN:g}",
         "",
         f"vsupply vdd 0 {vdd}",
-        "vwl wl 0 0",
-        "vbl bl 0 0",
-        f"vblb blb 0 {vdd}",
-        "xcell bl blb wl vdd 0 vdd 0 q qb bitcell",
+        "vwl wl 0 dc 0 pwl(0 0 1 0)",
+        "vbl bl 0 dc 0 pwl(0 0 1 0)",
+        f"vblb blb 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
+        f"xcell bl blb wl vdd 0 vdd 0 q qb gq gqb {split_name}",
         "",
+        "* series noise on both inverter inputs",
+        "vnoise noise 0 dc 0 pwl(0 0 1 0)",
+        "enoise_q gq q noise 0 1",
+        "enoise_qb gqb qb noise 0 -1",
+        "",
+        "* forcing paths, open until a sweep closes one",
         "vforce_q force_q 0 0",
         f"rforce_q force_q q {OPEN:g}",
         "vforce_qb force_qb 0 0",
         f"rforce_qb force_qb qb {OPEN:g}",
+        ".end",
         "",
-        ".control",
-        "set num_threads=1",
-    ]
-    for name, forced, _ in SWEEPS:
-        # switch the bitcell to read after both hold sweeps
-        if name == "read_forward":
-            lines += [f"alter @vwl[dc] = {vdd}", f"alter @vbl[dc] = {vdd}"]
-        lines += [
-            f"alter rforce_{forced} = {CLOSED:g}",
-            f"dc vforce_{forced} 0 {vdd} {STEP:g}",
-            f"alter rforce_{forced} = {OPEN:g}",
-        ]
-
-    # Write every curve from its own plot, so a sweep that made no plot
-    # leaves its file missing instead of repeating an earlier one.
-    for index, (name, _, read) in enumerate(SWEEPS, start=1):
-        lines.append(f"wrdata {name}.txt dc{index}.v({read})")
-    lines += [f"echo {DONE}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    ])
 
 
-def check_log(log, text):
-    bad = [line.strip() for line in text.splitlines()
-           if any(word in line.lower() for word in ("error", "abort", "too small", "singular", "fatal"))]
-    if bad:
-        fail(f"ngspice reported: {bad[0]} (see {log})")
-    if DONE not in text:
-        fail(f"ngspice stopped before the end of its control block (see {log})")
+class Bench:
+    def __init__(self, session, vdd, folder):
+        self.spice = session
+        self.vdd = vdd
+        self.folder = folder
 
+    def condition(self, name, wordline=None):
+        wl, bl, blb = CONDITIONS[name]
+        level = self.vdd * wl if wordline is None else wordline
+        self.spice.command(f"alter vwl dc = {level:.6g}")
+        self.spice.command(f"alter vbl dc = {self.vdd * bl:.6g}")
+        self.spice.command(f"alter vblb dc = {self.vdd * blb:.6g}")
 
-def check_curve(path, vdd):
-    points = round(vdd / STEP) + 1
-    sweep, _ = read_sweep(path)
-    if sweep.size != points or abs(sweep[0]) > STEP / 10 or abs(sweep[-1] - vdd) > STEP / 10:
-        raise CurveError(f"{path}: {sweep.size} points from {sweep[0]:g} to {sweep[-1]:g} V, "
-                         f"expected {points} from 0 to {vdd:g} V")
+    def bitlines(self, bl, blb):
+        self.spice.command(f"alter vbl dc = {bl:.6g}")
+        self.spice.command(f"alter vblb dc = {blb:.6g}")
+
+    def noise(self, volts):
+        self.spice.command(f"alter vnoise dc = {volts:.6g}")
+
+    def sweep(self, node, start, stop, read, step=STEP):
+        """Force one storage node through a sweep and return (node voltage, read vector)."""
+        self.spice.command(f"alter rforce_{node} = {CLOSED:g}")
+        try:
+            self.spice.command(f"dc vforce_{node} {start:.6g} {stop:.6g} {step:g}")
+            sweep = self.spice.vector("v-sweep")
+            forced = self.spice.vector(f"v({node})")
+            values = self.spice.vector(read)
+        finally:
+            self.spice.command(f"alter rforce_{node} = {OPEN:g}")
+        points = round((stop - start) / step) + 1
+        if sweep.size != points or values.size != points or forced.size != points:
+            raise CurveError(f"sweep of {node} gave {sweep.size} points, expected {points}")
+        if (np.diff(forced) <= 0).any():
+            raise CurveError(f"{node} does not rise with its forcing source")
+        self.spice.command("destroy all")
+        return forced, values
+
+    def butterfly(self, condition):
+        self.condition(condition)
+        self.noise(0.0)
+        forward = self.sweep("q", 0.0, self.vdd, "v(qb)")
+        reverse = self.sweep("qb", 0.0, self.vdd, "v(q)")
+        for name, curve in (("forward", forward), ("reverse", reverse)):
+            np.savetxt(self.folder / f"{condition}_{name}.txt", np.column_stack(curve), fmt="%.9e")
+        return butterfly_snm(forward, reverse)
+
+    def ncurve(self, node="q", step=STEP):
+        """Return the N-curve of one storage node: voltage and the current the sweep drives into it."""
+        voltage, branch = self.sweep(node, -NCURVE_MARGIN, self.vdd + NCURVE_MARGIN, f"i(vforce_{node})", step)
+        return voltage, -branch
+
+    def noise_lobes(self, condition):
+        self.condition(condition)
+
+        def zeros_at(volts):
+            self.noise(volts)
+            return ncurve.zeros(*self.ncurve(step=COUNT_STEP), name=f"{condition} N-curve at {volts * 1e3:.2f} mV noise")
+
+        try:
+            return ncurve.noise_lobes(zeros_at, self.vdd, NOISE_RESOLUTION)
+        finally:
+            self.noise(0.0)
+
+    def read_margins(self):
+        self.condition("read")
+        self.noise(0.0)
+        sides = []
+        for node in ("q", "qb"):
+            voltage, current = self.ncurve(node)
+            np.savetxt(self.folder / f"read_ncurve_{node}.txt", np.column_stack((voltage, current)), fmt="%.9e")
+            sides.append(ncurve.margins(voltage, current, name=f"read N-curve of {node}"))
+        return sides
+
+    def state_currents(self, node):
+        """Return the branch currents at the stable point where node holds 0.
+
+        The N-curve of that node crosses zero there with the forcing path
+        carrying no current, so the cell is in its own state, read bump and
+        all. Each branch current is interpolated at the crossing.
+        """
+        names = ("i(vsupply)", "i(vbl)", "i(vblb)")
+        start, stop = -NCURVE_MARGIN, self.vdd + NCURVE_MARGIN
+        self.spice.command(f"alter rforce_{node} = {CLOSED:g}")
+        try:
+            self.spice.command(f"dc vforce_{node} {start:.6g} {stop:.6g} {STEP:g}")
+            voltage = self.spice.vector(f"v({node})")
+            into_node = -self.spice.vector(f"i(vforce_{node})")
+            branches = {name: self.spice.vector(name) for name in names}
+        finally:
+            self.spice.command(f"alter rforce_{node} = {OPEN:g}")
+        self.spice.command("destroy all")
+        stable = ncurve.zeros(voltage, into_node, name=f"N-curve of {node}")[0]
+        if stable > self.vdd / 2:
+            raise CurveError(f"{node} has no stable point near 0 V, the cell holds only the other state")
+        return {name: float(np.interp(stable, voltage, values)) for name, values in branches.items()}
+
+    def currents(self, condition):
+        """Return the branch currents of both data states, Q holding 0 first."""
+        self.condition(condition)
+        self.noise(0.0)
+        return [self.state_currents("q"), self.state_currents("qb")]
+
+    def written_dc(self, side, boost_mv):
+        """True when the write N-curve at this boost has its one zero on the written side."""
+        level = self.vdd + boost_mv * 1e-3
+        self.condition("read", wordline=level)
+        if side == "q":
+            self.bitlines(0.0, self.vdd)
+        else:
+            self.bitlines(self.vdd, 0.0)
+        found = ncurve.zeros(*self.ncurve(step=COUNT_STEP), name=f"write N-curve of {side} at {boost_mv} mV")
+        return len(found) == 1 and ((found[0] < self.vdd / 2) == (side == "q"))
+
+    def written_tran(self, side, boost_mv):
+        """True when a write pulse at this boost flips the cell and it holds after WL falls."""
+        vdd = self.vdd
+        level = vdd + boost_mv * 1e-3
+        start = WL_RISE
+        fall = start + EDGE + WINDOW
+        stop = fall + EDGE + SETTLE
+
+        # start in the opposite state, held by noise for the first 2 ns
+        force = vdd if side == "q" else -vdd
+        self.spice.command(f"alter @vnoise[pwl] = [ 0 {force:.6g} 2n 0 ]")
+        self.spice.command(f"alter @vwl[pwl] = [ 0 0 {start:.6g} 0 {start + EDGE:.6g} {level:.6g} "
+                           f"{fall:.6g} {level:.6g} {fall + EDGE:.6g} 0 ]")
+        low_line = (f"[ 0 {vdd:.6g} {start - EDGE:.6g} {vdd:.6g} {start - EDGE / 2:.6g} 0 "
+                    f"{fall + 2 * EDGE:.6g} 0 {fall + 3 * EDGE:.6g} {vdd:.6g} ]")
+        high_line = f"[ 0 {vdd:.6g} {stop:.6g} {vdd:.6g} ]"
+        self.spice.command(f"alter @vbl[pwl] = {low_line if side == 'q' else high_line}")
+        self.spice.command(f"alter @vblb[pwl] = {high_line if side == 'q' else low_line}")
+        self.spice.command(f"tran {TRAN_STEP:g} {stop:.6g} 0 {TRAN_MAX_STEP:g}")
+        time = self.spice.vector("time")
+        if abs(time[-1] - stop) > TRAN_STEP:
+            raise CurveError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        q, qb = self.spice.vector("v(q)")[-1], self.spice.vector("v(qb)")[-1]
+        self.spice.command("destroy all")
+        outcome = cellfigures.write_outcome(q, qb, vdd, written_q=0 if side == "q" else 1)
+        if outcome == "undecided":
+            progress(f"write of {side} at {boost_mv} mV undecided (Q {q:.4f} V, QB {qb:.4f} V), counted as not written")
+        return outcome == "written"
+
+    def write_need(self, written):
+        needs = []
+        for side in ("q", "qb"):
+            needs.append(least_integer(lambda boost: written(side, boost), BOOST_LOW, BOOST_HIGH))
+        return needs
 
 
 def main():
+    parser = argparse.ArgumentParser(description="bitcell bench for signoff")
+    parser.add_argument("cell", nargs="?", default="bitcell", help="bitcell subcircuit to measure")
+    parser.add_argument("--skip-snm-check", action="store_true",
+                        help="leave out the N-curve SNM and snm_gap_mv (for the sizing sweep)")
+    args = parser.parse_args()
     try:
         corner = os.environ["SIGNOFF_CORNER"]
         seed = os.environ.get("SIGNOFF_SEED", "")
@@ -116,45 +276,78 @@ def main():
         if not path.is_file():
             fail(f"{path} is missing")
     sample = f"sample {seed}" if seed else "nominal"
-    progress(f"{corner} {sample}, VDD {vdd:g} V")
+    progress(f"{args.cell} at {corner} {sample}, VDD {vdd:g} V")
 
-    # write the deck
+    # split the inverter inputs of a copy of the netlist
+    try:
+        split_name, split_text = splitcell.split(netlist.read_text(), args.cell)
+    except splitcell.SplitError as error:
+        fail(f"{netlist}: {error}")
+    split_path = folder / "cell_split.spice"
+    split_path.write_text(split_text)
     deck_path = folder / "cell.sp"
-    log = folder / "cell.log"
-    deck_path.write_text(deck(header, netlist, vdd))
-    for name, _, _ in SWEEPS:
-        (folder / f"{name}.txt").unlink(missing_ok=True)
+    deck_path.write_text(deck(header.resolve(), split_path.resolve(), split_name, vdd))
 
-    # run four sweeps in one ngspice
-    progress(f"running ngspice on {deck_path.name}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    session = None
     try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        fail(f"cannot start ngspice: {error}")
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        fail(f"ngspice exited with code {done.returncode} (see {log})")
-    check_log(log, done.stdout)
+        os.environ["OMP_NUM_THREADS"] = "1"
+        session = Session(folder / "cell.log")
+        for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            session.command(setting)
+        session.command(f"source {deck_path.resolve()}")
+        bench = Bench(session, vdd, folder)
 
-    # find both margins
-    margins = {}
-    try:
+        # butterfly and N-curve lobes of hold and read
+        butterfly, lobes = {}, {}
         for condition in ("hold", "read"):
-            forward = folder / f"{condition}_forward.txt"
-            reverse = folder / f"{condition}_reverse.txt"
-            check_curve(forward, vdd)
-            check_curve(reverse, vdd)
-            result = snm_from_files(forward, reverse)
-            progress(f"{condition}: low lobe {result.low_lobe * 1e3:.3f} mV, "
-                     f"high lobe {result.high_lobe * 1e3:.3f} mV")
-            margins[condition] = result.snm
-    except CurveError as error:
-        fail(str(error))
+            result = bench.butterfly(condition)
+            butterfly[condition] = (result.low_lobe, result.high_lobe)
+            report(f"{condition}_snm_mv", min(butterfly[condition]) * 1e3)
+            if args.skip_snm_check:
+                continue
+            found = bench.noise_lobes(condition)
+            lobes[condition] = (found.low_lobe, found.high_lobe)
+            progress(f"{condition}: butterfly lobes {result.low_lobe * 1e3:.3f} and {result.high_lobe * 1e3:.3f} mV, "
+                     f"N-curve lobes {found.low_lobe * 1e3:.3f} and {found.high_lobe * 1e3:.3f} mV")
+        if not args.skip_snm_check:
+            report("snm_gap_mv", cellfigures.snm_gap(butterfly, lobes) * 1e3)
 
-    print(f"hold_snm_mv = {margins['hold'] * 1e3:.4f}")
-    print(f"read_snm_mv = {margins['read'] * 1e3:.4f}")
+        # least write boost, DC then within the write window
+        dc_needs = bench.write_need(bench.written_dc)
+        tran_needs = bench.write_need(bench.written_tran)
+        progress(f"write boost of Q and QB: DC {dc_needs[0]} and {dc_needs[1]} mV, "
+                 f"in the window {tran_needs[0]} and {tran_needs[1]} mV")
+        for side, dc_need, tran_need in zip(("Q", "QB"), dc_needs, tran_needs):
+            if dc_need > tran_need:
+                raise SearchError(f"write of {side}: the DC need {dc_need} mV exceeds the transient need "
+                                  f"{tran_need} mV, which no cell can do")
+        report("write_boost_dc_mv", cellfigures.worse_write(*dc_needs))
+        report("write_boost_mv", cellfigures.worse_write(*tran_needs))
+
+        # read current, leakage and static power of both data states
+        read = bench.currents("read")
+        iread = cellfigures.weaker_read(-read[0]["i(vbl)"], -read[1]["i(vblb)"])
+        standby = bench.currents("standby")
+        ileak = cellfigures.leakier(-standby[0]["i(vbl)"], -standby[1]["i(vblb)"])
+        power = cellfigures.static_power(vdd, [[-state[name] for name in ("i(vsupply)", "i(vbl)", "i(vblb)")]
+                                               for state in standby])
+        progress(f"read current {iread:.4e} A, bitline leakage {ileak:.4e} A, static power {power * 1e12:.4f} pW")
+        report("iread_log", cellfigures.log_current(iread))
+        report("ileak_log", cellfigures.log_current(ileak))
+        report("read_to_leak", cellfigures.read_to_leak(iread, ileak))
+        report("pstat_pw", power * 1e12)
+
+        # read N-curve margins, the worse side of each
+        sides = bench.read_margins()
+        report("svnm_mv", min(side.svnm for side in sides) * 1e3)
+        report("sinm_ua", min(side.sinm for side in sides) * 1e6)
+        report("wtv_mv", min(side.wtv for side in sides) * 1e3)
+        report("wti_ua", min(side.wti for side in sides) * 1e6)
+    except (NgspiceError, CurveError, SearchError, cellfigures.FigureError) as error:
+        if session:
+            session.save_log()
+        fail(str(error))
+    session.save_log()
 
 
 if __name__ == "__main__":

@@ -32,8 +32,14 @@ First review
      - The sizing judged only tt, ss and ff. At fs and 125 C the hold SNM
        mean minus 4 sigma was 9 mV for uniform +0.10 um.
      - high
-     - The sweep judges every bitcell row at sf and fs, -40 and 125 C.
-     - The sizing sweep and the skewed-corner rows (next part).
+     - The sweep judges every bitcell row at sf and fs, -40 and 125 C, and
+       the own rows of ``signoff/skewed.toml`` hold the chosen cell there
+       after extraction.
+     - ``sizing/sweep.csv`` of the sweep of 2026-12-25 and the skewed rows of
+       ``signoff run``. The sf corners are met. At fs the chosen cell
+       (dL = 0.07 um) misses the hold row at 125 C and the hold and write
+       goals at -40 C, the area row forbids meeting them, and they stand in
+       ``signoff/pending`` with their figures.
    * - 3
      - An SNM of zero hid a cell with no second stable state.
      - high
@@ -49,21 +55,32 @@ First review
      - high
      - One instance per sample. The SNM is found a second time from
        N-curves under series noise, and the row ``snm_check`` holds the gap.
-     - The full bench ``cell`` with planted errors in a copy of the
-       analysis (next part).
+     - Bench ``cell`` runs every analysis of a sample on one instance of a
+       split copy of the extracted netlist and prints the lobe-by-lobe gap
+       (worst 0.76 mV at tt, ss and ff in the run of 2026-12-25).
+       ``tests/test_bench_cell.py`` applies ``tests/faults/snm_lost_root2.patch``
+       and ``snm_swapped_lobes.patch`` to a copy of the analysis, and the
+       check catches both, while the clean copy stays under 3 mV.
    * - 5
      - The write need was a DC criterion, while writes are 100 ns pulses.
      - high
      - ``write_boost_mv`` is found on a transient within the write window,
        with the DC need printed beside it.
-     - The full bench ``cell`` and two transient writes at the need and
-       5 mV below (next part).
+     - Bench ``cell``, which fails a sample whose DC need exceeds its
+       transient need. ``tests/test_bench_cell.py`` repeats the writes of one
+       sample at tt and one at ss in a plain deck with ``.ic``, written at the
+       need and not written 5 mV below it.
    * - 6
      - The boost window was empty at the smallest upsize.
      - high
      - The sweep keeps the 4 sigma need below about 75 mV, or the kick
        capacitor tracks the load.
-     - The ``boost_headroom`` goals and the crossing run (later parts).
+     - The sweep holds the 4 sigma need under 74.8 mV less its margin at tt,
+       ss and ff, on the schematic and on the extracted layout. The
+       extracted layout needed 25 to 33 mV more at ss on seeds 1 to 40 than
+       the schematic, which moved the pick from dL = 0.045 to 0.07 um (62.7 mV
+       at ss). The ``boost_headroom`` goals and the crossing run follow with
+       the block.
    * - 7
      - Replica timing left the 4 sigma cell below the sense amplifier's
        offset.
@@ -92,14 +109,21 @@ First review
        fail its target row.
      - medium
      - None to the design. The fault is kept and its miss is listed.
-     - The ``[[fault]]`` entry and its pending row (next part).
+     - The ``[[fault]]`` entry ``access_l_min``, aimed at
+       ``read_snm_mean_ff``. In the run of 2026-12-25 the faulted cell's mean
+       was 118.6 mV against 115.5 mV clean, and its miss stands in
+       ``signoff/pending``. No other row moves past its limit, so there is
+       no second entry.
    * - 11
      - Hold SNM mean minus 4 sigma moved by 6 mV (one standard deviation)
        between seed sets and with the device order.
      - medium
      - Every pick keeps two standard deviations of margin over several seed
        sets and is confirmed on the extracted cell.
-     - The sizing sweep's report (next part).
+     - ``sizing/sweep_picks.json``: each goal of the pick clears its limit by
+       12 mV or two standard deviations over five seed sets of 40, on the
+       schematic and on the extracted layout. The largest was 15.4 mV (read
+       SNM at ss, extracted).
    * - 12
      - At the default gmin of 1e-12 S the leakage figure read ngspice's own
        conductance.

@@ -6,9 +6,10 @@ and reads its data at 0.6 V. A cycle starts on the rising edge of CLK. While
 CLK is low, every bitline pair is precharged to VDD. There is no column
 multiplexer, so a write drives every column of the selected row.
 
-Only the bitcell and its strap cells are built so far. The parts below are
-described as they will be built, so that you can see the rules each part
-must keep. Their rows stand in ``signoff/pending`` until they exist.
+Only the bitcell and its strap cells are built so far. The parts after the
+bitcell are described as they will be built, so that you can see the rules
+each part must keep. Their rows stand in ``signoff/pending`` until they
+exist.
 
 Ports
 -----
@@ -37,6 +38,74 @@ Ports
    * - VDD, VSS
      - supply
      - 0.6 V
+
+Bitcell
+-------
+
+The bitcell is the 6T cell with every channel 0.07 um longer than the least
+(uniform upsize dL = 0.07 um): pull-down and access devices
+nfet_01v8_lvt 0.42/0.22 um, pull-ups pfet_01v8_lvt 0.42/0.42 um. It is
+1.980 um wide and 2.395 um high (4.742 um2, 1.081 times the
+minimum-length cell). The figures below are from the sign-off run of
+2026-12-25 on the extracted cell, 40 mismatch samples at each corner, at
+0.6 V. The SNM figures are mean minus 4 sigma, the write boost is mean plus
+4 sigma, and the read current is taken at mean minus 4 sigma of its log10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, -40 C
+     - ff, 125 C
+   * - Read SNM, 4 sigma (mV)
+     - 117.0
+     - 108.0
+     - 74.8
+   * - Hold SNM, 4 sigma (mV)
+     - 120.9
+     - 172.4
+     - 77.7
+   * - Least write boost, 4 sigma (mV)
+     - 47.3
+     - 62.7
+     - -2.7
+   * - Read current, 4 sigma (nA)
+     - 122
+     - 5.2
+     - 846
+   * - Read current over the leakage of 15 cells, 4 sigma
+     - 6380
+     - 394000
+     - 168
+   * - Static power, mean (pW)
+     - 125
+     - 0.0053
+     - 70100
+   * - Static voltage noise margin SVNM, mean (mV)
+     - 349
+     - 311
+     - 361
+   * - Static current noise margin SINM, mean (uA)
+     - 0.65
+     - 0.052
+     - 3.09
+   * - Write-trip voltage WTV, mean (mV)
+     - 186
+     - 232
+     - 151
+   * - Write-trip current WTI, mean (uA)
+     - 0.37
+     - 0.014
+     - 1.16
+
+SVNM, SINM, WTV and WTI are the N-curve margins of Grossar et al., "Read
+stability and write-ability analysis of SRAM cells for nanometer
+technologies", taken from the read N-curve (WL, BL and BLB at VDD) of each
+storage node, the worse node of each sample. The write boost is the rise of
+WL above VDD that the cell needs to be written within the 100 ns write window
+and to keep the data after WL falls. A negative figure means that the cell
+is written with WL below VDD.
 
 Input latches
 -------------

@@ -75,7 +75,7 @@ def write_schematics(folder=XSCHEM):
         (Path(folder) / file_name).write_text(text)
 
 
-def netlist(cell: str, out_dir: Path):
+def netlist(cell: str, out_dir: Path, schematic_path=None):
     """Netlist one cell through xschem as a top-level subcircuit."""
     xschem = shutil.which("xschem")
     if not xschem:
@@ -87,7 +87,7 @@ def netlist(cell: str, out_dir: Path):
     target.unlink(missing_ok=True)
     command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEM / "xschemrc"),
                "--tcl", "set undo_type memory; set top_is_subckt 1",
-               "-o", str(out_dir.resolve()), "-N", target.name, str(XSCHEM / f"{cell}.sch")]
+               "-o", str(out_dir.resolve()), "-N", target.name, str(schematic_path or XSCHEM / f"{cell}.sch")]
     run = subprocess.run(command, capture_output=True, text=True)
     log = out_dir / f"{cell}.xschem.log"
     log.write_text(run.stdout + run.stderr)
@@ -103,7 +103,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the bitcell schematics and netlist every cell")
     parser.add_argument("--out", default="build/netlist", help="netlist folder")
     parser.add_argument("--check", action="store_true", help="fail if a committed schematic is stale")
+    parser.add_argument("cells", nargs="*", help="cells to netlist (default: all)")
     args = parser.parse_args(argv)
+    unknown = set(args.cells) - set(BITCELLS + STRAPS)
+    if unknown:
+        parser.error(f"unknown cells: {', '.join(sorted(unknown))}")
 
     # compare or rewrite the generated schematics
     stale = [name for name, text in schematics().items()
@@ -114,8 +118,8 @@ def main(argv=None):
         return 1 if stale else 0
     write_schematics()
 
-    # netlist every cell
-    for cell in BITCELLS + STRAPS:
+    # netlist the cells asked for
+    for cell in args.cells or BITCELLS + STRAPS:
         print(f"netlisting {cell}", flush=True)
         netlist(cell, Path(args.out))
     return 0

@@ -70,7 +70,7 @@ def test_narrow_li_fails_both_decks(library, tmp_path):
 
 
 def test_strap_of_another_height_fails(library):
-    with pytest.raises(TileError, match="tapstrap_minl is 2.385 um high, bitcell 2.41 um"):
+    with pytest.raises(TileError, match=r"tapstrap_minl is [0-9.]+ um high, bitcell [0-9.]+ um"):
         arrangement("bitcell", "tapstrap_minl", 2, [library])
 
 

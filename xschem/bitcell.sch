@@ -49,7 +49,7 @@ C {devices/iopin.sym} -120 -120 0 1 {name=p7 lab=VNB}
 C {devices/iopin.sym} -120 -100 0 1 {name=p8 lab=Q}
 C {devices/iopin.sym} -120 -80 0 1 {name=p9 lab=QB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -100 0 1 {name=PU1
-L=0.45
+L=0.42
 W=0.42
 nf=1
 mult=1
@@ -57,7 +57,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 1 {name=PD1
-L=0.25
+L=0.22
 W=0.42
 nf=1
 mult=1
@@ -65,7 +65,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -80 3 1 {name=PG1
-L=0.25
+L=0.22
 W=0.42
 nf=1
 mult=1
@@ -73,7 +73,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -100 0 0 {name=PU2
-L=0.45
+L=0.42
 W=0.42
 nf=1
 mult=1
@@ -81,7 +81,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=PD2
-L=0.25
+L=0.22
 W=0.42
 nf=1
 mult=1
@@ -89,7 +89,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -60 1 0 {name=PG2
-L=0.25
+L=0.22
 W=0.42
 nf=1
 mult=1

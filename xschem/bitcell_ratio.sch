@@ -65,7 +65,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -80 3 1 {name=PG1
-L=0.35
+L=0.205
 W=0.42
 nf=1
 mult=1
@@ -89,7 +89,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -60 1 0 {name=PG2
-L=0.35
+L=0.205
 W=0.42
 nf=1
 mult=1

@@ -1,7 +1,6 @@
 * bitline leakage of one unaccessed bitcell at ss -40 C, three gmin values
-.lib sky130.lib.spice ss
+.include header.spice
 .include bitcell.spice
-.temp -40
 .options gmin=1e-15
 
 * unaccessed cell on precharged bitlines

@@ -1,7 +1,6 @@
 * bitcell read butterfly curves, schematic netlist, two instances
-.lib sky130.lib.spice tt
+.include header.spice
 .include bitcell.spice
-.temp 27
 .options gmin=1e-18
 
 * read condition on both instances

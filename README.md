@@ -6,8 +6,10 @@ layout is drawn by Python code that writes a Magic Tcl script and runs Magic
 on it. Schematics are xschem drawings and benches are ngspice decks. The
 first block is sram16x16, a 16 by 16 array of an upsized 6T lvt bitcell.
 
-Only the bitcell variants and their well-tap and strap cells are built so
-far. Every row of the specification that is not met or not built yet stands
+The bitcell, its two rival variants and their strap cells are built, sized
+by a sweep over corners and mismatch, and measured after extraction against
+every bitcell row of the specification. The array, its periphery and the
+block are not built yet. Every row that is not met or not built yet stands
 in `signoff/pending`.
 
 ## Setup
@@ -19,35 +21,41 @@ On a machine with the tools below, two commands build and check everything:
 
 `make` writes the xschem netlists and the Magic layouts under `build/` and
 runs `signoff run signoff/sram16x16.toml`. `make test` runs pytest, then the
-same sign-off, and prints `signoff/pending`. `.ci/run` installs the Python
-packages and runs `make test`.
+same sign-off, and prints `signoff/pending`. `.ci/run` installs the Debian
+package `patch` where it is missing and the Python packages, and runs
+`make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which
 runs the kit's DRC, LVS, extraction and the benches), Magic, Netgen, KLayout,
-xschem and ngspice, with the sky130A kit under `$PDK_ROOT`. Only a last line
-of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`.
+xschem and ngspice with its shared library `libngspice`, with the sky130A kit
+under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
+means signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`.
+
+Two more targets run outside CI. They need matplotlib
+(`pip install -e '.[study]'`).
+
+| target | what it runs | time on 8 cores |
+|---|---|---|
+| `make study` | the device study (`sizing/device_study.py`) and Table I of the three cells (`sizing/table1.py`, bench cell on each extracted cell through `signoff sim`) | 4 and 8 minutes |
+| `make sweep` | the sizing sweep (`sizing/sweep.py`), which writes `sizing/sizing.toml` when given `--write-sizing` | about two hours from an empty `build/sweep` |
 
 ## Cells
 
 | cell | PD, PG length (um) | PU length (um) | width x height (um) | area (um2) |
 |---|---|---|---|---|
 | bitcell_minl | 0.15, 0.15 | 0.35 | 1.840 x 2.385 | 4.3884 |
-| bitcell | 0.25, 0.25 | 0.45 | 2.040 x 2.410 | 4.9164 |
-| bitcell_ratio | 0.15, 0.35 | 0.35 | 1.840 x 2.500 | 4.6000 |
+| bitcell | 0.22, 0.22 | 0.42 | 1.980 x 2.395 | 4.7421 |
+| bitcell_ratio | 0.15, 0.205 | 0.35 | 1.840 x 2.390 | 4.3976 |
 | tapstrap, tapstrap_minl, tapstrap_ratio | | | 1.040 wide, at the height of their bitcell | |
 
-Every width is 0.42 um. The lengths of bitcell (uniform upsize dL = 0.10 um)
-and bitcell_ratio (access upsize dLa = 0.20 um) are starting values until the
-sizing sweep chooses them. The areas are the `area_um2` figures of the
-sign-off run of 2026-12-24 (`doc/runs/signoff-2026-12-24.md`), and they equal the generator's
-`sustainbitcells.bitcell.footprint`, which `tests/test_area.py` holds to the
-drawn LEF and GDS.
-
-The area ratio bitcell / bitcell_minl is 1.1203, over the specification's
-1.10. The largest uniform upsize that keeps the ratio at or under 1.10 is
-0.080 um (ratio 1.0938), from `largest_uniform_upsize` of the generator;
-0.085 um gives 1.1016.
+Every width is 0.42 um. bitcell is the uniform upsize dL = 0.07 um and
+bitcell_ratio the access upsize dLa = 0.055 um that the sizing sweep chose
+(see Sizing below). The areas are the `area_um2` figures of the sign-off run
+of 2026-12-25 (`doc/runs/signoff-2026-12-25.md`), and they equal the
+generator's `sustainbitcells.bitcell.footprint`, which `tests/test_area.py`
+holds to the drawn LEF and GDS. The area ratio bitcell / bitcell_minl is
+1.0806, within the specification's 1.10.
 
 Each bitcell is a row cell with its own site in `build/lef/sites.lef`,
 mirrored in both axes in an array, so that neighbours share the bitline
@@ -59,9 +67,15 @@ row, and two metal 2 straps that join the VSS and VDD rails.
 ## Sign-off
 
 `signoff run signoff/sram16x16.toml` judges DRC, LVS, extraction and LEF of
-all six cells and runs bench `cell` on the extracted bitcell at tt (27 C),
-ss (-40 C) and ff (125 C), 0.6 V, over 40 mismatch samples each. Two checks
-of signoff can't serve this library, and own checks stand in for them:
+all six cells and runs bench `cell` on the extracted bitcell over 40
+mismatch samples (seeds 1 to 40) at each corner: tt (27 C), ss (-40 C) and
+ff (125 C) of the specification, and the project's own skewed corners sf and
+fs at -40 and 125 C (`signoff/skewed.toml`, written by
+`signoff/skewed_rows.py`), all at 0.6 V. It also plants the fault
+`access_l_min` (see Planted faults).
+
+Two checks of signoff can't serve this library, and own checks stand in for
+them:
 
 | item | what signoff does | own check that stands in |
 |---|---|---|
@@ -73,63 +87,113 @@ Both stand-ins run in `make test` through pytest, and their rows stand in
 
 ## Bench cell
 
-Bench `cell` (`benches/cell.py`) runs four DC sweeps of one cell instance in
-one ngspice process for each sample: hold (WL and BL at VSS, BLB at VDD) and
-read (WL, BL and BLB at VDD), each with Q forced and QB read, then QB forced
-and Q read. The static noise margin is the side of the largest square in the
-smaller lobe of the butterfly, and it is signed, so a cell with a missing
-lobe reads negative. Every analysis runs with gmin at 1e-18 S.
+Bench `cell` (`benches/cell.py`) measures one mismatch sample in one ngspice
+instance, which it drives command by command through the shared library
+(`sustainbitcells/ngspice.py`), so that every analysis sees the same draw.
+It first writes a copy of the cell's netlist in which the gates of each
+inverter are split from the storage node that drives them (GQ and GQB,
+`sustainbitcells/splitcell.py`). The device lines keep their order, so the
+copy draws the same mismatch as the cell. Series noise sources sit between
+each storage node and the gates it drives, and a forcing path (10 ohm when
+closed, 1e20 ohm when open) on each storage node sets the sweeps. Every
+analysis runs with gmin at 1e-18 S.
 
-Results of the sign-off run of 2026-12-24 (`signoff run
-signoff/sram16x16.toml`, kept in `doc/runs/signoff-2026-12-24.md`) on the
-extracted bitcell (dL = 0.10 um), 40 samples at each corner, seeds 1 to 40:
+| figure | how it is found |
+|---|---|
+| `hold_snm_mv`, `read_snm_mv` | butterfly curves of Q forced and QB forced, hold with WL and BL at VSS and BLB at VDD, read with WL, BL and BLB at VDD; the side of the largest square in the smaller lobe, negative where a lobe is missing |
+| `snm_gap_mv` | each lobe found again as the largest series noise at which the N-curve keeps three zeros, by bisection to 0.5 mV; the largest distance between a butterfly lobe and its N-curve lobe, over both lobes of hold and read |
+| `write_boost_mv` | least rise of WL above VDD, on a 1 mV grid from -200 to +300 mV, at which a 100 ns pulse writes the cell and the cell keeps the data 200 ns after WL falls (storage nodes at least VDD/2 apart the right way); each side in turn, the worse kept; a cell not written at +300 mV voids the run |
+| `write_boost_dc_mv` | the same search with the DC criterion (the write N-curve has its one zero on the written side); a sample whose DC need exceeds its transient need voids the run |
+| `iread_log` | log10 of the current from a precharged bitline into the side that holds 0, WL at VDD, taken at the cell's own stable point (the low zero of the N-curve, read bump included); the weaker side |
+| `ileak_log` | log10 of the bitline current with WL at VSS and both bitlines at VDD into the side that holds 0; the leakier side |
+| `read_to_leak` | read current over 15 times the leakage, of the same sample |
+| `pstat_pw` | VDD times the currents of the supply and both bitline sources with WL at VSS and both bitlines at VDD, mean of the two data states |
+| `svnm_mv`, `sinm_ua`, `wtv_mv`, `wti_ua` | margins of the read N-curve of each storage node, the worse node, for the datasheet |
 
-| corner | read SNM mean, sigma, mean - 4 sigma (mV) | hold SNM mean, sigma, mean - 4 sigma (mV) |
-|---|---|---|
-| tt, 27 C | 158.4, 8.2, 125.6 | 188.4, 11.9, 140.7 |
-| ss, -40 C | 148.2, 9.1, 111.9 | 236.8, 10.9, 193.3 |
-| ff, 125 C | 125.0, 9.1, 88.5 | 140.7, 11.3, 95.7 |
+Results of the sign-off run of 2026-12-25 on the extracted bitcell, 40
+samples at each corner (`doc/runs/signoff-2026-12-25.md`):
 
-Every SNM row is met: read SNM mean minus 4 sigma at least 0 mV and hold SNM
-mean minus 4 sigma at least 50 mV.
+| corner | read SNM mean, sigma, 4 sigma (mV) | hold SNM mean, sigma, 4 sigma (mV) | write boost mean, sigma, 4 sigma (mV) | read to leak, 4 sigma |
+|---|---|---|---|---|
+| tt, 27 C | 154.1, 9.3, 117.0 | 169.7, 12.2, 120.9 | -21.1, 17.1, 47.3 | 6380 |
+| ss, -40 C | 156.4, 12.1, 108.0 | 219.4, 11.8, 172.4 | -7.6, 17.6, 62.7 | 394000 |
+| ff, 125 C | 115.5, 10.2, 74.8 | 125.6, 12.0, 77.7 | -68.5, 16.4, -2.7 | 168 |
 
-Two tests compare the bench with other simulations, and the figures below
-are from their runs of 2026-12-24. The nominal read SNM at tt of the
-schematic netlist, found by a plain deck with ideal sources and a
-brute-force square search, was 168.96 mV against 169.00 mV from the bench on
-the extracted netlist (`tests/test_bench_cell.py`, which fails beyond 3 mV).
-The bitline leakage of one unaccessed cell at ss and -40 C was
-6.85e-16 A at gmin 1e-15 S, 8.50e-17 A at 1e-18 S and 8.44e-17 A at
-1e-21 S. The step from 1e-15 to 1e-18 S is far beyond 5 %, so 1e-15 S is not
-low enough for the leakage figures of this cell, and the benches use
-1e-18 S. The test at 1e-15 S stays in as an expected failure, and the test
-at 1e-18 S against 1e-21 S passes.
+Every bitcell row and goal of the specification is met at tt, ss and ff: the
+SNM goals (at least 0 and 50 mV), the write boost (at most 100 mV), the read
+to leak ratio (at least 10, every sample at least 473) and the SNM check (at
+most 3 mV, worst 0.76 mV). The static power per cell is 125 pW at tt,
+0.0053 pW at ss and 70 nW at ff. At sf both skewed corners meet every row. At
+fs the hold and write rows fail, and they stand in `signoff/pending` with
+their figures, because the area row forbids the length they need.
+
+## Second calculations
+
+Each kind of figure that the bench computes is compared once with a plain
+ngspice deck or a hand calculation in `tests/test_bench_cell.py`, on the
+schematic netlist of bitcell. The figures below are from its run of
+2026-12-25.
+
+| figure | compared with | bench | second calculation |
+|---|---|---|---|
+| read SNM (tt, nominal) | butterfly of two instances and a brute-force square search | 165.01 mV (extracted) | 164.97 mV |
+| read current (tt) | access and pull-down devices alone in series, QB at VDD | 3.9562e-7 A | 3.9573e-7 A |
+| 15 times the leakage (ss, -40 C) | 16-cell column, one cell read and 15 holding the opposite data | 9.2043e-16 A | 9.2244e-16 A |
+| read to leak (ss, -40 C) | the same column's BL current over its BLB current | 3.802e7 | 3.794e7 |
+| static power (tt) | sum of VDD times each source's current by hand | 115.8920 pW | 115.8921 pW |
+| least write boost (tt sample 3, ss sample 5) | plain transients with `.ic` at the need and 5 mV below | -33 and -28 mV | written at the need, not written 5 mV below, both samples |
+| read N-curve margins (tt) | N-curve from a source straight on Q | 366.56 mV, 0.7917 uA, 196.32 mV, 0.4292 uA | the same to the digits shown |
+| SNM check | a copy of the analysis with a planted error (`tests/faults/snm_*.patch`) | clean: 0.09 mV | lost 1/sqrt(2): 86.3 mV, swapped lobes: 26.7 mV, both caught |
+
+The bitline leakage of one unaccessed cell at ss and -40 C was 6.61e-16 A at
+gmin 1e-15 S, 6.14e-17 A at 1e-18 S and 6.09e-17 A at 1e-21 S. The step from
+1e-15 to 1e-18 S is far beyond 5 %, so 1e-15 S is not low enough for this
+cell, and the bench uses 1e-18 S. The test at 1e-15 S stays in as an expected
+failure, and the test at 1e-18 S against 1e-21 S passes (0.7 %).
+
+## Sizing
+
+`sizing/sweep.py` ran bench `cell` (without the N-curve SNM) on the
+schematic of 32 points of both schemes at all seven corners, 40 samples each,
+with four more seed sets at each candidate, and confirmed the uniform pick on
+its extracted layout. Its table is `sizing/sweep.csv`, its plot
+`doc/study/sizing_sweep.png`, and its picks with their margins
+`sizing/sweep_picks.json`. On the schematic, dL = 0.045 um met every goal
+with its margin, but the extracted layout needed 25 to 33 mV more write boost
+at ss on the same seeds, so the pick moved to dL = 0.07 um, the least upsize
+whose extracted layout keeps the 4 sigma write need under the 74.8 mV that a
+MIM kick capacitor holds over the capacitance corners. The cell-ratio scheme
+meets no hold row at ff at any access length, and its rival keeps
+dLa = 0.055 um. `doc/study.rst` gives the sweep in full.
+
+## Table I
+
+The study's Table I, from `python3 sizing/table1.py` of 2026-12-25 (bench
+`cell` through `signoff sim` on each extracted cell, 40 samples a corner), is
+in `doc/study/table1.rst` and in `doc/study.rst`.
+
+## Planted faults
+
+| fault | patch | aimed at | result |
+|---|---|---|---|
+| `access_l_min` | `tests/faults/access_l_min.patch` sets the access length of bitcell back to 0.15 um in `sizing/sizing.toml`, and the build redraws and renetlists bitcell and tapstrap | `spec:read_snm_mean_ff` | missed, as the specification expects: the read SNM mean at ff rose from 115.5 to 118.6 mV, far above its limit of 0 mV, and it stands in `signoff/pending` with the analysis |
+
+The shorter access device of nfet_01v8_lvt is the weaker one (reverse
+short-channel effect, see the device study), so it raises the read SNM. On
+the schematic the faulted cell kept every other row within its limit and
+moved only the goal `write_boost_4sigma_ss` (to 99.4 mV), which a fault
+cannot be aimed at. The faults of the replica column and the guard ring come
+with the array.
 
 ## CI wall times
 
-Measured on a clean clone with an empty HOME, on this machine with `.ci/run`
-held to two cores by `taskset -c 0,1` (the steps of `make test` were timed
-one by one in the same way):
-
-| step | wall time |
-|---|---|
-| check tools and install the Python packages | 5 s |
-| `make netlists` | 0.4 s |
-| `make layouts` | 2.0 s |
-| pytest, with the tile and strap checks and the bench comparisons | 58 s |
-| `signoff run signoff/sram16x16.toml` (bench cell, 120 runs: 42 s) | 42 s |
-| whole `.ci/run` | 108 s |
-
-With all eight cores and HOME set to an empty string, the whole `.ci/run` took 74 s.
+The wall times of this landing are measured on a clean clone with an empty
+HOME, with `.ci/run` held to two cores, and recorded here by the commit that
+follows it.
 
 ## Not built yet
 
-The full bench cell (write boost, read current, leakage, static power and the
-N-curve SNM), the sizing sweep, the planted faults, the array and its
-periphery, and the block with its pattern bench are not built yet. Their rows
-stand in `signoff/pending`, and `doc/sram16x16.rst` describes the block as it
-will be built. The planted faults of the plan (access length back to the
-least, a replica column drawn with another length, the guard ring removed)
-are not written yet either. signoff accepts no pending row for a fault that
-has no `[[fault]]` entry, so they are listed here until each comes with the
-part it tests.
+The array with its replica column, dummy rows and guard ring, its
+periphery, and the block with its pattern bench are not built yet. Their
+rows and the two faults that come with the array stand in `signoff/pending`,
+and `doc/sram16x16.rst` describes the block as it will be built.
