@@ -77,12 +77,21 @@ def columns(samples):
             "hold_snm_4sigma_mv": stats("hold_snm_mv")[0] - 4 * stats("hold_snm_mv")[1]}
 
 
+def design_commit():
+    """Return the commit of the design, marked dirty only where its sources differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "sustainbitcells", "xschem", "sizing/sizing.toml",
+                              "signoff", "benches"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or changed.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the bitcell bench on the three cells and write Table I")
     parser.add_argument("--out", default="doc/study/table1.rst")
     args = parser.parse_args(argv)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = design_commit()
 
     # run every cell at every corner
     base_area = lef_area("bitcell_minl")

@@ -11,6 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 RUN = ROOT / "build" / "signoff" / "sram16x16"
 
 
+def design_commit():
+    """Return the commit of the design, marked dirty only where its sources differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "sustainbitcells", "xschem", "sizing/sizing.toml",
+                              "signoff", "benches"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or changed.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
+
+
 def main():
     report = RUN / "report.json"
     table = RUN / "spec" / "table.md"
@@ -19,8 +29,7 @@ def main():
             print(f"keep_run: {path} is missing; run signoff run signoff/sram16x16.toml first", file=sys.stderr)
             return 1
     data = json.loads(report.read_text())
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = design_commit()
     today = datetime.date.today().isoformat()
     checks = ", ".join(f"{name} {check['status']}" for name, check in data["checks"].items())
 

@@ -1,4 +1,4 @@
-.. Written by sizing/table1.py on 2026-12-25 from the extracted cells of commit edc340a-dirty,
+.. Written by sizing/table1.py on 2026-12-25 from the extracted cells of commit 403f56c,
    40 mismatch samples at each corner; run make study to renew it.
 
 .. list-table::

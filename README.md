@@ -168,9 +168,16 @@ dLa = 0.055 um. `doc/study.rst` gives the sweep in full.
 
 ## Table I
 
-The study's Table I, from `python3 sizing/table1.py` of 2026-12-25 (bench
-`cell` through `signoff sim` on each extracted cell, 40 samples a corner), is
-in `doc/study/table1.rst` and in `doc/study.rst`.
+The study's Table I at tt, 27 C, 0.6 V, from `python3 sizing/table1.py` of
+2026-12-25 (bench `cell` through `signoff sim` on each extracted cell, 40
+samples). All three corners are in `doc/study/table1.rst`, and
+`doc/study.rst` discusses them.
+
+| cell | scheme | area overhead | least WL boost, 4 sigma | read current, 4 sigma | static power, mean | cells per bitline |
+|---|---|---|---|---|---|---|
+| bitcell_minl | none | 0 | 98 mV | 42 nA | 944 pW | 1729 |
+| bitcell | uniform, dL = 0.07 um | 8.1 % | 47 mV | 122 nA | 125 pW | 9566 |
+| bitcell_ratio | cell-ratio, dLa = 0.055 um | 0.2 % | 59 mV | 48 nA | 1012 pW | 4698 |
 
 ## Planted faults
 
@@ -187,9 +194,22 @@ with the array.
 
 ## CI wall times
 
-The wall times of this landing are measured on a clean clone with an empty
-HOME, with `.ci/run` held to two cores, and recorded here by the commit that
-follows it.
+Measured on a clean clone of commit 403f56c with an empty HOME, on this
+machine with `.ci/run` held to two cores by `taskset -c 0,1`:
+
+| step | wall time |
+|---|---|
+| install Debian and Python packages, check tools | 11 s |
+| `make netlists layouts` | under 10 s |
+| pytest, with the tile and strap checks and the bench comparisons | 131 s |
+| `signoff run`: DRC, LVS, extraction and LEF | 24 s |
+| `signoff run`: bench cell, 280 runs at seven corners | 1110 s |
+| `signoff run`: the fault access_l_min, 40 runs at ff | 152 s |
+| whole `.ci/run` | 1412 s (23.5 minutes) |
+
+The bench costs about 8 s of one core a sample, most of it in the twenty
+N-curves of each noise-lobe bisection. On all eight cores the same sign-off
+took 7 minutes.
 
 ## Not built yet
 

@@ -1,6 +1,6 @@
 # Sign-off run of 2026-12-25
 
-Written by `doc/runs/keep_run.py` from the run of `signoff run signoff/sram16x16.toml` (signoff 1.6c) on 2026-12-25, on the design of commit edc340a-dirty. The rows are copied from the run's spec/table.md, the goals and figures from its report.json. Bench cell ran on the extracted cells with seeds 1 to 40 at each corner.
+Written by `doc/runs/keep_run.py` from the run of `signoff run signoff/sram16x16.toml` (signoff 1.6c) on 2026-12-25, on the design of commit 403f56c. The rows are copied from the run's spec/table.md, the goals and figures from its report.json. Bench cell ran on the extracted cells with seeds 1 to 40 at each corner.
 
 Verdict: OPEN. Checks: lock pass, drc open, lvs open, pex pass, lef pass, spec open, rebuilt n/a, goals open, faults open.
 
