@@ -125,23 +125,28 @@ class Bench:
     def noise(self, volts):
         self.spice.command(f"alter vnoise dc = {volts:.6g}")
 
-    def sweep(self, node, start, stop, read, step=STEP):
-        """Force one storage node through a sweep and return (node voltage, read vector)."""
+    def forced_sweep(self, node, start, stop, names, step=STEP):
+        """Force one storage node through a sweep and return its voltage and {name: vector} of names."""
         self.spice.command(f"alter rforce_{node} = {CLOSED:g}")
         try:
             self.spice.command(f"dc vforce_{node} {start:.6g} {stop:.6g} {step:g}")
             sweep = self.spice.vector("v-sweep")
             forced = self.spice.vector(f"v({node})")
-            values = self.spice.vector(read)
+            values = {name: self.spice.vector(name) for name in names}
         finally:
             self.spice.command(f"alter rforce_{node} = {OPEN:g}")
         points = round((stop - start) / step) + 1
-        if sweep.size != points or values.size != points or forced.size != points:
+        if any(vector.size != points for vector in (sweep, forced, *values.values())):
             raise CurveError(f"sweep of {node} gave {sweep.size} points, expected {points}")
         if (np.diff(forced) <= 0).any():
             raise CurveError(f"{node} does not rise with its forcing source")
         self.spice.command("destroy all")
         return forced, values
+
+    def sweep(self, node, start, stop, read, step=STEP):
+        """Force one storage node through a sweep and return (node voltage, read vector)."""
+        forced, values = self.forced_sweep(node, start, stop, [read], step)
+        return forced, values[read]
 
     def butterfly(self, condition):
         self.condition(condition)
@@ -187,16 +192,9 @@ class Bench:
         all. Each branch current is interpolated at the crossing.
         """
         names = ("i(vsupply)", "i(vbl)", "i(vblb)")
-        start, stop = -NCURVE_MARGIN, self.vdd + NCURVE_MARGIN
-        self.spice.command(f"alter rforce_{node} = {CLOSED:g}")
-        try:
-            self.spice.command(f"dc vforce_{node} {start:.6g} {stop:.6g} {STEP:g}")
-            voltage = self.spice.vector(f"v({node})")
-            into_node = -self.spice.vector(f"i(vforce_{node})")
-            branches = {name: self.spice.vector(name) for name in names}
-        finally:
-            self.spice.command(f"alter rforce_{node} = {OPEN:g}")
-        self.spice.command("destroy all")
+        forcing = f"i(vforce_{node})"
+        voltage, branches = self.forced_sweep(node, -NCURVE_MARGIN, self.vdd + NCURVE_MARGIN, (forcing, *names))
+        into_node = -branches.pop(forcing)
         stable = ncurve.zeros(voltage, into_node, name=f"N-curve of {node}")[0]
         if stable > self.vdd / 2:
             raise CurveError(f"{node} has no stable point near 0 V, the cell holds only the other state")

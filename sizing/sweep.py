@@ -4,9 +4,10 @@
 import argparse
 import csv
 import datetime
+import functools
 import json
-import shutil
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -34,6 +35,7 @@ SPEC_CORNERS = ("tt", "ss", "ff")
 FIGURES = ("hold_snm_mv", "read_snm_mv", "write_boost_mv", "write_boost_dc_mv", "iread_log", "ileak_log",
            "read_to_leak", "pstat_pw")
 
+
 @dataclass(frozen=True)
 class Point:
     scheme: str
@@ -53,6 +55,7 @@ def progress(message):
     print(f"sweep: {message}", flush=True)
 
 
+@functools.cache
 def base_sizes():
     return sizing.load()["bitcell_minl"]
 
@@ -133,8 +136,8 @@ def extracted_netlist(entry, folder):
     lines = []
     for cell, chosen in (("bitcell_minl", sizes["bitcell_minl"]), ("bitcell", entry.sizes),
                          ("bitcell_ratio", sizes["bitcell_ratio"])):
-        lines += [f"[{cell}]"] + [f"{key} = {value:g}" for key, value in asdict(chosen).items()] + [""]
-    (copy / "sizing" / "sizing.toml").write_text("\n".join(lines))
+        lines += sizing_entry(cell, entry.scheme, chosen, f"sweep point {entry.key}")
+    (copy / "sizing" / "sizing.toml").write_text("\n".join(lines) + "\n")
     for command in ([sys.executable, "-m", "sustainbitcells.schematic", "bitcell"],
                     [sys.executable, "-m", "sustainbitcells.build", "bitcell", "tapstrap"],
                     ["signoff", "extract", "signoff/sram16x16.toml", "bitcell"]):

@@ -8,9 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sustainbitcells import runs  # noqa: E402
+from sustainbitcells.analysis import goals  # noqa: E402
+
 CONFIG = "signoff/sram16x16.toml"
 BENCHES = {"bitcell_minl": "cell_minl", "bitcell": "cell", "bitcell_ratio": "cell_ratio"}
 SCHEMES = {"bitcell_minl": "none", "bitcell": "uniform", "bitcell_ratio": "cell-ratio"}
@@ -63,35 +66,21 @@ def simulate(bench, corner):
 
 
 def columns(samples):
-    def stats(name):
-        values = np.array([sample[name] for sample in samples])
-        return values.mean(), values.std(ddof=1)
-
-    boost, boost_sigma = stats("write_boost_mv")
-    iread, iread_sigma = stats("iread_log")
-    ileak, ileak_sigma = stats("ileak_log")
-    worst_read = 10 ** (iread - 4 * iread_sigma)
-    return {"boost_4sigma_mv": boost + 4 * boost_sigma, "iread_4sigma_na": worst_read * 1e9,
-            "pstat_pw": stats("pstat_pw")[0], "cells_per_bitline": worst_read / (10 * 10 ** (ileak + 4 * ileak_sigma)),
-            "read_snm_4sigma_mv": stats("read_snm_mv")[0] - 4 * stats("read_snm_mv")[1],
-            "hold_snm_4sigma_mv": stats("hold_snm_mv")[0] - 4 * stats("hold_snm_mv")[1]}
-
-
-def design_commit():
-    """Return the commit of the design, marked dirty only where its sources differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "sustainbitcells", "xschem", "sizing/sizing.toml",
-                              "signoff", "benches"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0 or changed.returncode != 0:
-        return "unknown"
-    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
+    found = goals.corner_goals(samples)
+    missing = [name for name in ("write_boost_4sigma", "read_to_leak_4sigma") if name not in found]
+    if missing:
+        fail(f"no {', '.join(missing)} from the samples")
+    return {"boost_4sigma_mv": found["write_boost_4sigma"], "iread_4sigma_na": found["iread_4sigma_na"],
+            "pstat_pw": sum(sample["pstat_pw"] for sample in samples) / len(samples),
+            "cells_per_bitline": found["read_to_leak_4sigma"] * goals.LEAKING_CELLS / 10,
+            "read_snm_4sigma_mv": found["read_snm_4sigma"], "hold_snm_4sigma_mv": found["hold_snm_4sigma"]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the bitcell bench on the three cells and write Table I")
     parser.add_argument("--out", default="doc/study/table1.rst")
     args = parser.parse_args(argv)
-    commit = design_commit()
+    commit = runs.design_commit(ROOT)
 
     # run every cell at every corner
     base_area = lef_area("bitcell_minl")

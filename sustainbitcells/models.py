@@ -1,23 +1,12 @@
 """Model headers of the kit"""
 
-import os
-from pathlib import Path
+from .magic import kit_file
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class ModelError(RuntimeError):
     pass
-
-
-def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set")
-    path = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not path.is_file():
-        raise ModelError(f"no model library at {path}")
-    return path
 
 
 def section(process, mismatch):
@@ -29,7 +18,7 @@ def section(process, mismatch):
     if process not in PROCESSES:
         raise ModelError(f"unknown process {process!r}")
     name = f"{process}_mm" if mismatch else process
-    path = library()
+    path = kit_file("model library", "combined", "sky130.lib.spice")
     lines, inside = [], False
     for line in path.read_text().splitlines():
         words = line.split()

@@ -74,6 +74,10 @@ class Session:
     def save_log(self):
         self.log_path.write_text("\n".join(self.lines) + "\n")
 
+    def _refuse(self, message):
+        self.save_log()
+        raise NgspiceError(f"{message} (see {self.log_path})")
+
     def command(self, text):
         """Run one command and raise NgspiceError if ngspice reports a failure."""
         start = len(self.lines)
@@ -83,21 +87,17 @@ class Session:
         if self.exited is not None:
             reported.append(f"ngspice exited with status {self.exited}")
         if reported:
-            self.save_log()
-            raise NgspiceError(f"'{text}': {reported[0].removeprefix('stderr ').strip()} (see {self.log_path})")
+            self._refuse(f"'{text}': {reported[0].removeprefix('stderr ').strip()}")
 
     def vector(self, name):
         """Return a copy of a vector of the current plot."""
         info = self._lib.ngGet_Vec_Info(name.encode())
         if not info:
-            self.save_log()
-            raise NgspiceError(f"no vector {name} in the current plot (see {self.log_path})")
+            self._refuse(f"no vector {name} in the current plot")
         length = info.contents.v_length
         if length < 1 or not info.contents.v_realdata:
-            self.save_log()
-            raise NgspiceError(f"vector {name} holds no real data (see {self.log_path})")
+            self._refuse(f"vector {name} holds no real data")
         values = np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
         if not np.isfinite(values).all():
-            self.save_log()
-            raise NgspiceError(f"vector {name} holds NaN or infinite values (see {self.log_path})")
+            self._refuse(f"vector {name} holds NaN or infinite values")
         return values

@@ -3,22 +3,15 @@
 
 import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sustainbitcells import runs  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "sram16x16"
-
-
-def design_commit():
-    """Return the commit of the design, marked dirty only where its sources differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "sustainbitcells", "xschem", "sizing/sizing.toml",
-                              "signoff", "benches"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0 or changed.returncode != 0:
-        return "unknown"
-    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def main():
@@ -29,7 +22,7 @@ def main():
             print(f"keep_run: {path} is missing; run signoff run signoff/sram16x16.toml first", file=sys.stderr)
             return 1
     data = json.loads(report.read_text())
-    commit = design_commit()
+    commit = runs.design_commit(ROOT)
     today = datetime.date.today().isoformat()
     checks = ", ".join(f"{name} {check['status']}" for name, check in data["checks"].items())
 
