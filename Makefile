@@ -16,9 +16,10 @@ layouts:
 signoff: netlists layouts
 	signoff run $(CONFIG)
 
-# pytest first, then the sign-off, then the open items
+# pytest and the guard-ring check first, then the sign-off, then the open items
 test: netlists layouts
 	$(PYTHON) -m pytest
+	$(PYTHON) -m sustainbitcells.ringcheck build/gds/matched_pair.gds matched_pair
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending

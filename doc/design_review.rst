@@ -26,8 +26,10 @@ First review
      - Dummy bitlines stay on the column untied, their WL at VSS and Q, QB
        tied through the ports. The wordline is broken between the replica
        column and column 0.
-     - The array's LVS and the pattern bench (array and block parts, not
-       built yet).
+     - The LVS of ``dummy_row`` in ``signoff run``, against a schematic
+       with every bitline on its own port and WL, Q and QB tied (102
+       devices and 36 ports match in the run of 2026-12-25). The array's
+       LVS and the pattern bench follow with the array and block parts.
    * - 2
      - The sizing judged only tt, ss and ff. At fs and 125 C the hold SNM
        mean minus 4 sigma was 9 mV for uniform +0.10 um.
@@ -135,6 +137,115 @@ First review
      - ``tests/test_bench_cell.py`` runs the leakage at 1e-18 and 1e-21 S and
        fails if they differ by more than 5 %. The same comparison at 1e-15
        and 1e-18 S stays in as an expected failure.
+
+Second round of the plan review
+-------------------------------
+
+The second round of the plan review read the plan of the primitives, the
+array and the column periphery. Its findings 13 to 17 continue the numbers
+of the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The bitcell contacts its wordline poly on both side edges and the
+       strap carries the wordline on metal 1, so a replica column beside
+       column 0 joins RWL to every WL.
+     - high
+     - A strap without the wordline feedthrough (``tapstrap_cut``) stands
+       between the replica column and column 0, and the dummy rows carry it
+       at that position too.
+     - ``tests/test_dummyrow.py``: the block's strap positions hold the cut
+       strap at index 1, and a row with a replica column but without it is
+       refused. ``dummy_row`` is drawn with it and passes DRC and LVS in
+       ``signoff run``. The LVS of the array against separate RWL and
+       WL[15:0] follows with the array part.
+   * - 14
+     - Replica cells tied at Q skip their pull-down.
+     - high
+     - The active replica cells tie only QB to VDD.
+     - The read margin row (column periphery part). The dummy row ties Q,
+       as a dummy should, and is not used as a replica cell.
+   * - 15
+     - Sixteen slices at the cell pitch drift off the columns across the
+       middle strap, and the pair had no width limit.
+     - high
+     - The pair takes the slice width as a parameter, from the bitcell
+       generator's width, stacks its fingers along the column where they do
+       not fit across, and is held to 24 mV of the 30 mV. The slices follow
+       ``sustainbitcells.rowplan``, the positions the dummy row uses.
+     - Row ``pair_width`` (matched_pair 3.96 um wide, at most two bitcell
+       widths, a limit that ``tests/test_pair.py`` holds to the generator)
+       and the goals ``pair_offset_4sigma_tt``, ``_ss`` and
+       ``_ff`` (17.2 mV) in the run of 2026-12-25. ``tests/test_pair.py``
+       refuses a pair that fits no slice. Slices at the column positions
+       across the middle strap follow with the column periphery part.
+   * - 16
+     - A longer replica access device grows the cell and breaks DRC, so
+       the replica-length fault is caught for the wrong reason.
+     - high
+     - The patch keeps the replica inside the array's cell frame.
+     - The fault ``replica_length`` (array part, its key
+       ``unbuilt:fault:replica_length`` in ``signoff/pending``).
+   * - 17
+     - The new benches had no line in the CI budget.
+     - medium
+     - Every bench has a line in the CI times of the README.
+     - Bench ``pair``: 120 runs, measured in the CI run of this landing
+       (README, CI wall times).
+
+Parts of the primitives
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - What could go wrong
+     - Covered by
+   * - Dummy edge row
+     - A tie that shorts a bitline to a rail, a missing tie, or a WL segment
+       left floating between cut straps.
+     - LVS of ``dummy_row`` with 36 separate ports, ``tests/test_dummyrow.py``
+       (ties land on Q's pull-down contact and the QB bus only and keep the
+       metal 1 spacing, every run of cells has a strap that ties its
+       wordline, the generated schematic ties every cell).
+   * - Column positions
+     - Cells that do not abut, or mirror so that two right edges meet.
+     - ``tests/test_dummyrow.py``: slots abut without gaps, cells alternate
+       from unflipped within each run, bad strap positions are refused.
+   * - Guard ring
+     - A ring too narrow for its contacts, a stretch without contacts, or a
+       ring that is not closed.
+     - ``tests/test_guardring.py`` (refusals just below and at the least
+       width and pitch, every point within half a pitch of a contact, one
+       closed polygon with a hole) and the ring inside ``matched_pair``,
+       which passes DRC, LVS and extraction in ``signoff run``.
+   * - Guard-ring check
+     - A check that passes a broken or partly contacted ring, or passes on
+       an unreadable file.
+     - ``tests/test_ringcheck.py`` and ``tests/test_pair.py`` (matched_pair
+       passes, the same pair drawn without its ring fails). It reads licon
+       only, so contacts without metal are not caught by it but by LVS.
+   * - Matched pair
+     - Centroids of A and B apart, a dummy that carries current, or a pair
+       wider than its slice.
+     - ``tests/test_pair.py`` (centroids of the drawn gates coincide, each
+       finger has one source and one drain strip, the cell fits the slice)
+       and DRC, LVS and extraction of ``matched_pair`` in ``signoff run``.
+   * - Bench pair
+     - An offset off by a factor of 2 or sqrt(2).
+     - Goal ``pair_sigma_over_pelgrom_tt`` (0.967 of the Pelgrom estimate
+       of 4.296 mV) and the test that holds that estimate to
+       ``pair.pelgrom_sigma_mv``.
 
 Second review
 -------------

@@ -4,11 +4,18 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bitcell, magic, sizing, tapstrap
+from . import bitcell, dummyrow, magic, pair, sizing, tapstrap
 
 BITCELLS = ("bitcell_minl", "bitcell", "bitcell_ratio")
 STRAP_OF = {"tapstrap": "bitcell", "tapstrap_minl": "bitcell_minl", "tapstrap_ratio": "bitcell_ratio"}
 STRAPS = tuple(STRAP_OF)
+CUT_STRAP_OF = {"tapstrap_cut": "bitcell"}
+BLOCKS = ("dummy_row", "matched_pair")
+
+
+def dummy_row(sizes):
+    """The block's dummy edge row: the replica column and 16 columns of bitcell."""
+    return dummyrow.DummyRow("dummy_row", "bitcell", sizes["bitcell"], "tapstrap")
 
 
 def layouts(sizes):
@@ -18,12 +25,19 @@ def layouts(sizes):
         raise ValueError(f"sizing file lacks {', '.join(missing)}")
     cells = [bitcell.draw(name, sizes[name]) for name in BITCELLS]
     cells += [tapstrap.draw(name, sizes[STRAP_OF[name]]) for name in STRAPS]
+    cells += [tapstrap.draw(name, sizes[CUT_STRAP_OF[name]], wordline=False) for name in CUT_STRAP_OF]
+
+    # blocks last, since Magic reads their subcells from the same folder
+    cells.append(dummy_row(sizes).draw())
+    cells.append(pair.MatchedPair().draw())
     return cells
 
 
 def site_lef(cells):
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     for cell in cells:
+        if not cell.site:
+            continue
         lines += [f"SITE {cell.site}", "  CLASS CORE ;", f"  SYMMETRY {cell.symmetry} ;",
                   f"  SIZE {cell.width:.3f} BY {cell.height:.3f} ;", f"END {cell.site}", ""]
     lines.append("END LIBRARY")

@@ -29,6 +29,22 @@ class Label:
     use: str = "signal"
 
 
+@dataclass(frozen=True)
+class Instance:
+    """A subcell placed by the lower left corner of its abutment box."""
+
+    cell: str
+    x: float
+    y: float
+    width: float
+    height: float
+    flip_x: bool = False
+    flip_y: bool = False
+
+
+ORIENTATION = {(False, False): "", (True, False): "h", (False, True): "v", (True, True): "180"}
+
+
 @dataclass
 class Layout:
     """Shapes of one cell in um, written out as a Magic Tcl script."""
@@ -40,6 +56,9 @@ class Layout:
     labels: list = field(default_factory=list)
     site: str = ""
     symmetry: str = "X Y"
+    lef_class: str = "CORE"
+    instances: list = field(default_factory=list)
+    search: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.rects.append(Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1)))
@@ -50,13 +69,31 @@ class Layout:
     def label(self, text, layer, x0, y0, x1, y1, use="signal"):
         self.labels.append(Label(text, layer, snap(x0), snap(y0), snap(x1), snap(y1), use))
 
+    def place(self, cell, x, y, width, height, flip_x=False, flip_y=False):
+        self.instances.append(Instance(cell, snap(x), snap(y), snap(width), snap(height), flip_x, flip_y))
+
     def mirrored(self, centre_x):
         """Copy every rectangle mirrored about the vertical line x = centre_x."""
         for item in list(self.rects):
             self.rect(item.layer, 2 * centre_x - item.x1, item.y0, 2 * centre_x - item.x0, item.y1)
 
     def tcl(self, mag_dir, gds_path, lef_path):
-        lines = ["drc off", f"cd {mag_dir}", f"load {self.name} -silent", "select top cell", "erase *"]
+        lines = ["drc off", f"cd {mag_dir}"]
+        if self.search:
+            folders = " ".join("{" + str(folder) + "}" for folder in self.search)
+            lines.append(f"path search [list {folders}]")
+        lines += [f"load {self.name} -silent", "select top cell", "erase *"]
+
+        # place subcells, flipped about their own abutment box
+        for item in self.instances:
+            parent_x = item.x + (item.width if item.flip_x else 0)
+            parent_y = item.y + (item.height if item.flip_y else 0)
+            words = ["getcell", item.cell, ORIENTATION[(item.flip_x, item.flip_y)], "child", "0", "0",
+                     "parent", f"{parent_x:g}um", f"{parent_y:g}um"]
+            lines.append(" ".join(word for word in words if word))
+        for cell in sorted({item.cell for item in self.instances}):
+            lines.append(f"if {{[lsearch -exact [cellname list children {self.name}] {cell}] < 0}} "
+                         f"{{puts \"Error: cannot read subcell {cell}\"; quit -noprompt}}")
 
         # set the abutment box, which Magic reads in lambda (0.01 um)
         lines.append(f'property FIXED_BBOX "0 0 {self.width * 100:g} {self.height * 100:g}"')
@@ -76,7 +113,7 @@ class Layout:
             lines.append("port class inout")
 
         # set the LEF properties
-        lines.append("property LEFclass CORE")
+        lines.append(f"property LEFclass {self.lef_class}")
         if self.site:
             lines.append(f"property LEFsite {self.site}")
         lines.append(f'property LEFsymmetry "{self.symmetry}"')

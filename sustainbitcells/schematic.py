@@ -8,8 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import sizing
-from .build import BITCELLS, STRAPS
+from . import pair, sizing
+from .build import BITCELLS, BLOCKS, STRAPS, dummy_row
 
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
@@ -67,6 +67,8 @@ def schematics(sizes=None):
     for name in STRAPS:
         if name != "tapstrap":
             files[f"{name}.sch"] = strap(strap_template, name)
+    files["dummy_row.sch"] = dummy_row(sizes).schematic()
+    files.update(pair.files())
     return files
 
 
@@ -105,7 +107,7 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="fail if a committed schematic is stale")
     parser.add_argument("cells", nargs="*", help="cells to netlist (default: all)")
     args = parser.parse_args(argv)
-    unknown = set(args.cells) - set(BITCELLS + STRAPS)
+    unknown = set(args.cells) - set(BITCELLS + STRAPS + BLOCKS)
     if unknown:
         parser.error(f"unknown cells: {', '.join(sorted(unknown))}")
 
@@ -119,7 +121,7 @@ def main(argv=None):
     write_schematics()
 
     # netlist the cells asked for
-    for cell in args.cells or BITCELLS + STRAPS:
+    for cell in args.cells or BITCELLS + STRAPS + BLOCKS:
         print(f"netlisting {cell}", flush=True)
         netlist(cell, Path(args.out))
     return 0

@@ -15,8 +15,12 @@ def width():
     return rule.snap_up(2 * (clear + TAP_HALF_NARROW))
 
 
-def draw(name: str, sizes: Sizes) -> Layout:
-    """Draw the strap cell at the height of the bitcell with these sizes."""
+def draw(name: str, sizes: Sizes, wordline=True) -> Layout:
+    """Draw the strap cell at the height of the bitcell with these sizes.
+
+    Without the wordline feedthrough the strap cuts the wordline, as between
+    the replica column and column 0.
+    """
     cell = frame(sizes)
     top = cell.top
     span = width()
@@ -44,7 +48,8 @@ def draw(name: str, sizes: Sizes) -> Layout:
     layout.centred("mcon", centre, top, rule.MCON, rule.MCON)
 
     # rails and wordline feedthrough on metal 1
-    layout.rect("m1", 0, wordline_m1, span, wordline_m1 + M1_TRACK)
+    if wordline:
+        layout.rect("m1", 0, wordline_m1, span, wordline_m1 + M1_TRACK)
     layout.rect("m1", 0, n_mid - M1_TRACK / 2, span, n_mid + M1_TRACK / 2)
     layout.rect("m1", 0, top - M1_TRACK / 2, span, top + M1_TRACK / 2)
 
@@ -60,5 +65,6 @@ def draw(name: str, sizes: Sizes) -> Layout:
     wordline_mid = wordline_m1 + M1_TRACK / 2
     layout.label("VDD", "m1", centre - 0.05, top - 0.1, centre + 0.05, top, "power")
     layout.label("VSS", "m1", centre - 0.05, n_mid - 0.05, centre + 0.05, n_mid + 0.05, "ground")
-    layout.label("WL", "m1", 0.02, wordline_mid - 0.05, 0.12, wordline_mid + 0.05)
+    if wordline:
+        layout.label("WL", "m1", 0.02, wordline_mid - 0.05, 0.12, wordline_mid + 0.05)
     return layout

@@ -13,6 +13,7 @@ NWELL_ENCLOSE_PDIFF = 0.18        # difftap.8
 NWELL_ENCLOSE_NTAP = 0.18         # difftap.10
 PTAP_TO_NWELL = 0.13              # difftap.11
 TAP_AREA = 0.07011                # nsd.10b, psd.10b
+IMPLANT_ENCLOSE_TAP = 0.125       # nsd.5b, psd.5b, grown by Magic from the tap
 
 # wells
 NWELL_WIDTH = 0.84                # nwell.1
@@ -32,6 +33,7 @@ CONTACT = 0.17                    # licon.1
 CONTACT_SPACING = 0.17            # licon.2
 DIFF_ENCLOSE_CONTACT = 0.04       # licon.5a
 DIFF_ENCLOSE_CONTACT_END = 0.06   # licon.5c
+TAP_ENCLOSE_CONTACT = 0.04        # licon.5a, as Magic's psc and nsc contacts carry it
 TAP_ENCLOSE_CONTACT_END = 0.12    # licon.7
 POLY_ENCLOSE_CONTACT = 0.05       # licon.8
 POLY_ENCLOSE_CONTACT_END = 0.08   # licon.8a

@@ -1,0 +1,445 @@
+"""Matched transistor pair"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bitcell, magic, sizing
+from . import tech as rule
+from .guardring import DEFAULT_PITCH, DEFAULT_WIDTH, GuardRing, on_grid
+from .layout import Layout
+
+ROOT = Path(__file__).resolve().parent.parent
+XSCHEM = ROOT / "xschem"
+NAME = "matched_pair"
+PORTS = ("DA", "DB", "GA", "GB", "S", "VSS")
+
+# Sizes of the sense amplifier's input pair, per device. W fills the two-pitch
+# slice, and L then sets the Pelgrom sigma near 4.3 mV, so that 4 sigma keeps
+# about 6 mV of the pair's 24 mV for the scatter of a 40-sample sigma.
+WIDTH = 1.92
+LENGTH = 0.84
+FINGERS = 2
+SLICE_PITCHES = 2
+
+GENERATED = "Written by sustainbitcells/pair.py from the sizes of the cell matched_pair; do not edit."
+MODELS = ("combined", "continuous")
+
+
+class PairError(ValueError):
+    pass
+
+
+def size_text(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    gate: str
+    diffusion: str
+    contact: str
+    least_length: float
+    gate_contact_to_diffusion: float
+
+
+DEVICES = {
+    "nfet": Device("nfet_01v8_lvt", "nmoslvt", "ndiff", "ndc", rule.NFET_LENGTH, rule.POLY_CONTACT_TO_DIFF),
+    "pfet": Device("pfet_01v8_lvt", "pmoslvt", "pdiff", "pdc", rule.PFET_LENGTH, rule.POLY_CONTACT_TO_PDIFF),
+}
+
+HALF_CONTACT = rule.CONTACT / 2
+STRIP = rule.CONTACT + 2 * rule.CONTACT_TO_GATE
+END_STRIP = rule.CONTACT_TO_GATE + rule.CONTACT + rule.DIFF_ENCLOSE_CONTACT
+STRIP_CONTACT_END = rule.DIFF_ENCLOSE_CONTACT_END + HALF_CONTACT
+LI_END = rule.LI_ENCLOSE_CONTACT_END
+PAD_HALF = HALF_CONTACT + rule.POLY_ENCLOSE_CONTACT
+M1_STRAP = rule.MCON + 2 * rule.M1_ENCLOSE_MCON
+M1_END = HALF_CONTACT + rule.M1_ENCLOSE_MCON_END
+TAP_WIDTH = rule.CONTACT + 2 * rule.TAP_ENCLOSE_CONTACT
+STRAP_ORDER = ("S", "DB", "DA")
+
+
+def column_slice(pitches=SLICE_PITCHES):
+    """Return the width in um of a slice of the column periphery, from the bitcell's own width."""
+    return round(pitches * bitcell.footprint(sizing.load()["bitcell"])[0], 3)
+
+
+def finger_order(fingers):
+    """Return the common-centroid finger sequence, a dummy at each end."""
+    if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise PairError(f"{fingers} fingers per device: a common centroid needs an even count of at least 2")
+    return ["D"] + list("ABBA" * (fingers // 2)) + ["D"]
+
+
+def strip_nets(order):
+    """Return the net of every diffusion strip, from the outer strip of the first finger to the last."""
+    active = [finger for finger in order if finger != "D"]
+    nets = []
+    for left, right in zip(active, active[1:]):
+        nets.append("S" if left != right else "D" + left)
+    inner = ["D" + active[0]] + nets + ["D" + active[-1]]
+    return [inner[0]] + inner + [inner[-1]]
+
+
+def centroids(order):
+    """Return the mean finger position of A and of B."""
+    places = {name: [index for index, finger in enumerate(order) if finger == name] for name in "AB"}
+    return tuple(sum(items) / len(items) for items in places.values())
+
+
+def spaced(start, end, least):
+    """Return grid centres from start to end, both included, as many as keep at least least apart."""
+    first, length = round(start / rule.GRID), round((end - start) / rule.GRID)
+    if length < 0:
+        raise PairError(f"no room for a contact row from {start:.3f} to {end:.3f} um")
+    count = length // round(least / rule.GRID) if length else 0
+    if count == 0:
+        return [round((first + length // 2) * rule.GRID, 3)]
+    return [round((first + length * index // count) * rule.GRID, 3) for index in range(count + 1)]
+
+
+# Pelgrom estimate
+
+def models_folder():
+    return magic.kit_file("model parameter file", *MODELS, "models_global.spice").parent
+
+
+def mismatch_coefficient(model, folder=None):
+    """Return the kit's threshold mismatch coefficient of a model in V um, with its form checked."""
+    folder = Path(folder) if folder else models_folder()
+    name = f"sw_mm_vth0_sky130_fd_pr__{model}"
+    parameters, devices = folder / "models_global.spice", folder / "models_fet.spice"
+    try:
+        text = parameters.read_text()
+    except OSError as error:
+        raise PairError(f"cannot read {parameters}: {error}") from None
+    found = re.findall(rf"^\+?\s*{name}\s*=\s*(\S+)", text, re.M)
+    if len(found) != 1:
+        raise PairError(f"{parameters}: {name} is {'missing' if not found else 'set more than once'}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise PairError(f"{parameters}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise PairError(f"{parameters}: {name} = {value} is not a positive mismatch coefficient")
+
+    # The estimate holds only while the model's one mismatch term scales with
+    # 1/sqrt(l*w*mult), l and w in um, so that form is read back from the kit.
+    try:
+        fets = devices.read_text()
+    except OSError as error:
+        raise PairError(f"cannot read {devices}: {error}") from None
+    term = f"{name}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+    if fets.replace(" ", "").count(term) != 1:
+        raise PairError(f"{devices}: the delvto of {model} no longer reads {term}")
+    return value
+
+
+def pelgrom_sigma_mv(model, width, length, fingers, folder=None):
+    """Return the predicted sigma in mV of the gate-voltage difference of a pair, every finger drawn apart."""
+    coefficient = mismatch_coefficient(model, folder)
+    one_finger = coefficient / math.sqrt(width * length)
+    one_device = one_finger / math.sqrt(fingers)
+    return 1000 * math.sqrt(2) * one_device
+
+
+# layout
+
+class MatchedPair:
+    """Two devices of one kind in common-centroid fingers with end dummies, inside a P+ guard ring.
+
+    width is the width of one finger, and each device has fingers of them.
+    """
+
+    def __init__(self, device="nfet", width=WIDTH, length=LENGTH, fingers=FINGERS, slice_width=None,
+                 name=NAME, ring_width=DEFAULT_WIDTH, ring_pitch=DEFAULT_PITCH):
+        if device not in DEVICES:
+            raise PairError(f"device {device!r} is none of {', '.join(DEVICES)}")
+        self.kind = DEVICES[device]
+        self.device = device
+        for label, value in (("W", width), ("L", length)):
+            if not on_grid(value):
+                raise PairError(f"{label} = {value} um is off the {rule.GRID} um grid")
+        if width < rule.LVT_WIDTH - 1e-9:
+            raise PairError(f"W = {width} um is below the {rule.LVT_WIDTH} um of the lvt models")
+        if length < self.kind.least_length - 1e-9:
+            raise PairError(f"L = {length} um is below the {self.kind.least_length} um of {self.kind.model}")
+        self.order = finger_order(fingers)
+        self.width, self.length, self.fingers = rule.snap(width), rule.snap(length), fingers
+        self.name = name
+        self.slice_width = column_slice() if slice_width is None else slice_width
+        self.ring_width, self.ring_pitch = ring_width, ring_pitch
+        self.nets = strip_nets(self.order)
+
+        # finger sequence along u, finger width along v, diffusion from (0, 0)
+        self.pitch = self.length + STRIP
+        self.gates = [round(END_STRIP + index * self.pitch, 3) for index in range(len(self.order))]
+        self.span = round(2 * END_STRIP + len(self.order) * self.length + (len(self.order) - 1) * STRIP, 3)
+        self.contact_near = self.kind.gate_contact_to_diffusion
+        self.contact_far = round(self.contact_near + rule.CONTACT, 3)
+
+        # The P+ ring counts as P diffusion to the gate contacts (licon.9 with psdm.5a).
+        self.side = round(self.contact_far + max(rule.LI_SPACING, rule.POLY_CONTACT_TO_PDIFF), 3)
+        self.straps = self.strap_centres()
+
+        # P+ ring clearances along u, and for a pfet an n-well with its body tap at the far end
+        if device == "nfet":
+            self.hole = (-rule.DIFF_SPACING, -self.side, self.span + rule.DIFF_SPACING, self.width + self.side)
+        else:
+            self.body_tap = (round(self.span + rule.DIFF_SPACING, 3), round(self.span + rule.DIFF_SPACING + TAP_WIDTH, 3))
+            self.well = (-rule.NWELL_ENCLOSE_PDIFF, -self.side + rule.PTAP_TO_NWELL,
+                         self.body_tap[1] + rule.NWELL_ENCLOSE_NTAP, self.width + self.side - rule.PTAP_TO_NWELL)
+            self.hole = (self.well[0] - rule.PTAP_TO_NWELL, -self.side,
+                         self.well[2] + rule.PTAP_TO_NWELL, self.width + self.side)
+        self.hole = tuple(round(value, 3) for value in self.hole)
+
+        # stand the fingers side by side across the slice where they fit, else stack them along the column
+        margin = 2 * (ring_width + rule.IMPLANT_ENCLOSE_TAP)
+        along_u = round(self.hole[2] - self.hole[0] + margin, 3)
+        along_v = round(self.hole[3] - self.hole[1] + margin, 3)
+        if along_u <= self.slice_width + 1e-9:
+            self.stacked, self.cell_width, self.cell_height = False, along_u, along_v
+        elif along_v <= self.slice_width + 1e-9:
+            self.stacked, self.cell_width, self.cell_height = True, along_v, along_u
+        else:
+            raise PairError(f"the pair is {along_u:.3f} um long side by side and {along_v:.3f} um wide stacked, "
+                            f"so it fits no {self.slice_width:.3f} um slice")
+        self.origin = (self.hole[0] - margin / 2, self.hole[1] - margin / 2)
+        self.ring = GuardRing(*self.to_cell(*self.hole), width=ring_width, pitch=ring_pitch)
+        ring_box = self.ring.outer_box()
+        if abs(ring_box[2] - self.cell_width) > 1e-6 or abs(ring_box[3] - self.cell_height) > 1e-6:
+            raise PairError(f"ring box {ring_box} disagrees with the cell {self.cell_width} x {self.cell_height} um")
+
+    def strap_centres(self):
+        """Return {net: v} of the metal 1 straps that join the strips of each net."""
+        # keep each mcon on the strips' local interconnect and each strap clear of the gate buses
+        li_low = STRIP_CONTACT_END - HALF_CONTACT - LI_END
+        bus_low = -self.contact_near + rule.M1_ENCLOSE_MCON
+        low = max(li_low + rule.MCON / 2, bus_low + rule.M1_SPACING + M1_STRAP / 2)
+        high = self.width - low
+        need = round((len(STRAP_ORDER) - 1) * (M1_STRAP + rule.M1_SPACING), 3)
+        if high - low < need - 1e-9:
+            least = rule.snap_up(self.width + need - (high - low))
+            raise PairError(f"W = {self.width} um leaves no room for the {len(STRAP_ORDER)} metal 1 straps "
+                            f"over the fingers; the drawing needs W of at least {least} um")
+        step = (high - low) / (len(STRAP_ORDER) - 1)
+        return {net: rule.snap(low + index * step) for index, net in enumerate(STRAP_ORDER)}
+
+    # coordinates
+
+    def to_cell(self, u0, v0, u1, v1):
+        """Map a box of the local frame into the cell, transposed where the fingers are stacked."""
+        u0, u1 = u0 - self.origin[0], u1 - self.origin[0]
+        v0, v1 = v0 - self.origin[1], v1 - self.origin[1]
+        box = (v0, u0, v1, u1) if self.stacked else (u0, v0, u1, v1)
+        return tuple(round(value, 3) for value in box)
+
+    def rect(self, layout, layer, u0, v0, u1, v1):
+        layout.rect(layer, *self.to_cell(min(u0, u1), min(v0, v1), max(u0, u1), max(v0, v1)))
+
+    def square(self, layout, layer, u, v, size):
+        self.rect(layout, layer, u - size / 2, v - size / 2, u + size / 2, v + size / 2)
+
+    def strap(self, layout, u0, u1, v):
+        """Paint a metal 1 run along u, lengthened about its middle to the least metal 1 area."""
+        start, end = u0 - M1_END, u1 + M1_END
+        short = rule.snap_up(rule.M1_AREA / M1_STRAP) - (end - start)
+        if short > 0:
+            start, end = start - rule.snap_up(short / 2), end + rule.snap_up(short / 2)
+        self.rect(layout, "m1", start, v - M1_STRAP / 2, end, v + M1_STRAP / 2)
+
+    def label(self, layout, text, u, v, use="signal"):
+        layout.label(text, "m1", *self.to_cell(u - 0.05, v - 0.05, u + 0.05, v + 0.05), use)
+
+    # geometry of the fingers
+
+    def strip_centres(self):
+        """Return the u centre of every diffusion strip's contact row."""
+        first = [round(self.gates[0] - rule.CONTACT_TO_GATE - HALF_CONTACT, 3)]
+        return first + [round(gate + self.length + rule.CONTACT_TO_GATE + HALF_CONTACT, 3) for gate in self.gates]
+
+    def gate_side(self, index):
+        """Return -1 where a finger's gate is contacted below the diffusion, +1 above.
+
+        A fingers are contacted below and B fingers and dummies above, so two
+        neighbouring pads on one side always share a net and can be joined.
+        """
+        return -1 if self.order[index] == "A" else 1
+
+    def gate_net(self, index):
+        return {"A": "GA", "B": "GB", "D": "VSS" if self.device == "nfet" else "DA"}[self.order[index]]
+
+    def pad_v(self, side):
+        """Return the v centre of the gate contacts on one side."""
+        return round(-self.contact_near - HALF_CONTACT if side < 0 else self.width + self.contact_near + HALF_CONTACT, 3)
+
+    def draw(self) -> Layout:
+        layout = Layout(self.name, self.cell_width, self.cell_height, lef_class="BLOCK", site="")
+        kind, width, length = self.kind, self.width, self.length
+        middles = self.strip_centres()
+        poly_end = self.contact_far + rule.POLY_ENCLOSE_CONTACT_END
+
+        # draw the diffusion and the gates
+        if self.device == "pfet":
+            self.rect(layout, "nwell", *self.well)
+        self.rect(layout, kind.diffusion, 0, 0, self.span, width)
+        for index, gate in enumerate(self.gates):
+            side = self.gate_side(index)
+            low = -poly_end if side < 0 else -rule.POLY_ENDCAP
+            high = width + poly_end if side > 0 else width + rule.POLY_ENDCAP
+            self.rect(layout, "poly", gate, low, gate + length, high)
+            self.rect(layout, kind.gate, gate, 0, gate + length, width)
+
+        # contact the gates, joining neighbouring pads of one net in poly
+        for index, gate in enumerate(self.gates):
+            side, middle = self.gate_side(index), gate + length / 2
+            pad = max(length, 2 * PAD_HALF)
+            near = self.contact_near - rule.POLY_ENCLOSE_CONTACT_END
+            near = width + near if side > 0 else -near
+            far = width + poly_end if side > 0 else -poly_end
+            self.rect(layout, "poly", middle - pad / 2, near, middle + pad / 2, far)
+            self.square(layout, "pc", middle, self.pad_v(side), rule.CONTACT)
+            following = index + 1
+            if (following < len(self.gates) and self.gate_side(following) == side
+                    and self.gate_net(following) == self.gate_net(index)):
+                self.rect(layout, "poly", middle, near, self.gates[following] + length / 2, far)
+
+        # run the gate buses on local interconnect and metal 1
+        for net, side in (("GA", -1), ("GB", 1)):
+            places = [gate + length / 2 for index, gate in enumerate(self.gates) if self.order[index] == net[1]]
+            v = self.pad_v(side)
+            self.rect(layout, "li", places[0] - HALF_CONTACT - LI_END, v - HALF_CONTACT,
+                      places[-1] + HALF_CONTACT + LI_END, v + HALF_CONTACT)
+            for u in places:
+                self.square(layout, "mcon", u, v, rule.MCON)
+            self.strap(layout, places[0], places[-1], v)
+            self.label(layout, net, (places[0] + places[-1]) / 2, v)
+
+        # tie the dummy gates to the ring for an nfet and to their own diffusion for a pfet
+        for index, gate in enumerate(self.gates):
+            if self.order[index] != "D":
+                continue
+            u, v = gate + length / 2, self.pad_v(1)
+            stub = HALF_CONTACT + LI_END
+            if self.device == "nfet":
+                self.rect(layout, "li", u - stub, v - HALF_CONTACT, u + stub, width + self.side)
+            else:
+                self.rect(layout, "li", u - stub, v - HALF_CONTACT, u + stub, v + HALF_CONTACT)
+                self.square(layout, "mcon", u, v, rule.MCON)
+                self.rect(layout, "m1", u - M1_STRAP / 2, self.straps["DA"], u + M1_STRAP / 2, v + M1_END)
+
+        # contact the strips
+        rows = spaced(STRIP_CONTACT_END, width - STRIP_CONTACT_END, rule.CONTACT + rule.CONTACT_SPACING)
+        for u in middles:
+            for v in rows:
+                self.square(layout, kind.contact, u, v, rule.CONTACT)
+            self.rect(layout, "li", u - HALF_CONTACT, rows[0] - HALF_CONTACT - LI_END, u + HALF_CONTACT,
+                      rows[-1] + HALF_CONTACT + LI_END)
+
+        # join the strips of each net
+        for net, v in self.straps.items():
+            places = [u for u, strip in zip(middles, self.nets) if strip == net]
+            for u in places:
+                self.square(layout, "mcon", u, v, rule.MCON)
+            self.strap(layout, places[0], places[-1], v)
+            self.label(layout, net, (places[0] + places[-1]) / 2, v)
+
+        # tap the n-well of a pfet
+        if self.device == "pfet":
+            start, end = self.body_tap
+            u = (start + end) / 2
+            self.rect(layout, "nsd", start, 0, end, width)
+            taps = spaced(rule.TAP_ENCLOSE_CONTACT_END + HALF_CONTACT, width - rule.TAP_ENCLOSE_CONTACT_END - HALF_CONTACT,
+                          rule.MCON + rule.MCON_SPACING)
+            for v in taps:
+                self.square(layout, "nsc", u, v, rule.CONTACT)
+                self.square(layout, "mcon", u, v, rule.MCON)
+            self.rect(layout, "li", u - HALF_CONTACT, taps[0] - HALF_CONTACT - LI_END, u + HALF_CONTACT,
+                      taps[-1] + HALF_CONTACT + LI_END)
+            self.rect(layout, "m1", u - M1_STRAP / 2, taps[0] - M1_END, u + M1_STRAP / 2, taps[-1] + M1_END)
+            self.label(layout, "VPB", u, width / 2, "power")
+
+        # paint the guard ring and keep the ports in the schematic's order
+        self.ring.paint(layout)
+        self.ring.label(layout)
+        layout.labels.sort(key=lambda item: self.ports().index(item.text))
+        return layout
+
+    # schematic and symbol
+
+    def terminals(self, finger):
+        """Return (D, G, S, B) of one finger."""
+        body = "VSS" if self.device == "nfet" else "VPB"
+        if finger == "D":
+            gate = "VSS" if self.device == "nfet" else "DA"
+            return "DA", gate, "DA", body
+        return "D" + finger, "G" + finger, "S", body
+
+    def schematic(self):
+        """Return the xschem schematic: one kit device a finger, dummies included."""
+        model = self.kind.model
+        pins = {"nfet": {"D": (20, -30), "S": (20, 30)}, "pfet": {"D": (20, 30), "S": (20, -30)}}[self.device]
+        pins.update({"G": (-20, 0), "B": (20, 0)})
+        reach = {"D": (0, -20 if pins["D"][1] < 0 else 20), "S": (0, -20 if pins["S"][1] < 0 else 20),
+                 "G": (-20, 0), "B": (20, 0)}
+        lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        labels = []
+        counts = {}
+        for index, finger in enumerate(self.order):
+            x = 160 * index
+            counts[finger] = counts.get(finger, 0) + 1
+            for terminal, net in zip("DGSB", self.terminals(finger)):
+                start = (x + pins[terminal][0], pins[terminal][1])
+                end = (start[0] + reach[terminal][0], start[1] + reach[terminal][1])
+                lines.append(f"N {start[0]} {start[1]} {end[0]} {end[1]} {{lab={net}}}")
+                labels.append((end, net, terminal != "G"))
+            lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} 0 0 0 {{name=M{finger}{counts[finger]}")
+            lines += [f"L={size_text(self.length)}", f"W={size_text(self.width)}", "nf=1", "mult=1",
+                      f"model={model}", "spiceprefix=X", "}"]
+        for number, (point, net, right) in enumerate(labels, start=1):
+            lines.append(f"C {{devices/lab_pin.sym}} {point[0]} {point[1]} 0 {1 if right else 0} "
+                         f"{{name=l{number} lab={net}}}")
+        for number, port in enumerate(self.ports(), start=1):
+            lines.append(f"C {{devices/iopin.sym}} -200 {-200 + 20 * number} 0 1 {{name=p{number} lab={port}}}")
+        lines.append(f"T {{{self.name}: {self.device} pair, W={size_text(self.width)} L={size_text(self.length)}, "
+                     f"{self.fingers} fingers each, {''.join(self.order)}}} -200 -260 0 0 0.4 0.4 {{}}")
+        lines.append(f"T {{{GENERATED}}} -200 120 0 0 0.3 0.3 {{}}")
+        return "\n".join(lines) + "\n"
+
+    def symbol(self):
+        """Return the xschem symbol, with the ports in the order of the schematic."""
+        places = {"DA": (100, -40), "DB": (100, -20), "GA": (-100, -40), "GB": (-100, -20),
+                  "S": (-100, 20), "VSS": (-100, 40), "VPB": (100, 40)}
+        lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
+                 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+                 "V {}", "S {}", "E {}",
+                 "L 4 -80 -60 80 -60 {}", "L 4 80 -60 80 60 {}", "L 4 80 60 -80 60 {}", "L 4 -80 60 -80 -60 {}"]
+        for port in self.ports():
+            x, y = places[port]
+            inner = x - 20 if x > 0 else x + 20
+            lines.append(f"L 7 {min(x, inner)} {y} {max(x, inner)} {y} {{}}")
+        for port in self.ports():
+            x, y = places[port]
+            lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir=inout}}")
+        for port in self.ports():
+            x, y = places[port]
+            lines.append(f"T {{{port}}} {x - 25 if x > 0 else x + 25} {y - 6} 0 {1 if x > 0 else 0} 0.2 0.2 {{}}")
+        lines += ["T {@symname} -80 -86 0 0 0.3 0.3 {}", "T {@name} 80 -78 0 1 0.2 0.2 {}",
+                  f"T {{{GENERATED}}} -80 70 0 0 0.15 0.15 {{}}"]
+        return "\n".join(lines) + "\n"
+
+    def ports(self):
+        return PORTS + (("VPB",) if self.device == "pfet" else ())
+
+    def pelgrom_sigma_mv(self, folder=None):
+        return pelgrom_sigma_mv(self.kind.model, self.width, self.length, self.fingers, folder)
+
+
+def files(pair=None):
+    """Return {file name: text} of the generated schematic and symbol."""
+    pair = pair or MatchedPair()
+    return {f"{pair.name}.sch": pair.schematic(), f"{pair.name}.sym": pair.symbol()}
+

@@ -8,9 +8,11 @@ first block is sram16x16, a 16 by 16 array of an upsized 6T lvt bitcell.
 
 The bitcell, its two rival variants and their strap cells are built, sized
 by a sweep over corners and mismatch, and measured after extraction against
-every bitcell row of the specification. The array, its periphery and the
-block are not built yet. Every row that is not met or not built yet stands
-in `signoff/pending`.
+every bitcell row of the specification. The other primitives of the library
+are built and signed off too: the dummy edge row, the guard ring and the
+matched pair of the sense amplifier, with the project's guard-ring check.
+The array, its periphery and the block are not built yet. Every row that is
+not met or not built yet stands in `signoff/pending`.
 
 ## Setup
 
@@ -48,6 +50,9 @@ Two more targets run outside CI. They need matplotlib
 | bitcell | 0.22, 0.22 | 0.42 | 1.980 x 2.395 | 4.7421 |
 | bitcell_ratio | 0.15, 0.205 | 0.35 | 1.840 x 2.390 | 4.3976 |
 | tapstrap, tapstrap_minl, tapstrap_ratio | | | 1.040 wide, at the height of their bitcell | |
+| tapstrap_cut | | | 1.040 x 2.395 | |
+| dummy_row | 17 bitcells and 4 strap cells | | 37.820 x 2.395 | 117.62 |
+| matched_pair | two nfet_01v8_lvt, 2 fingers of 1.92 / 0.84 um each | | 3.960 x 8.360 | 33.106 |
 
 Every width is 0.42 um. bitcell is the uniform upsize dL = 0.07 um and
 bitcell_ratio the access upsize dLa = 0.055 um that the sizing sweep chose
@@ -62,17 +67,143 @@ mirrored in both axes in an array, so that neighbours share the bitline
 contacts on the bottom edge, the VDD rail on the top edge and the VSS
 contacts on the side edges. A strap cell holds a P+ tap to VSS on its bottom
 edge and an N+ tap to VDD on its top edge, each shared with the mirrored
-row, and two metal 2 straps that join the VSS and VDD rails.
+row, and two metal 2 straps that join the VSS and VDD rails. tapstrap_cut is
+tapstrap without the wordline feedthrough on metal 1, for the strap column
+between the replica column and column 0, so that no array wordline reaches
+a replica cell. It is not a library cell of its own and is judged inside
+dummy_row.
+
+## Primitives
+
+### Dummy edge row
+
+`sustainbitcells.dummyrow.DummyRow` draws a row of bitcells of any variant
+with the strap cells at the positions of the array's strap columns
+(`sustainbitcells.rowplan`). The variant, the number of columns and the
+strap positions are parameters, and a row with a replica column must carry
+the cut strap between the replica column and column 0. The cell `dummy_row`
+is the block's: the replica column and columns 0 to 15, with straps at both
+ends, between the replica column and column 0, and between columns 7 and 8.
+Bitcells alternate in X within each run between straps, as they will in the
+array.
+
+The bitcells are the library's own drawing placed as subcells. The row adds
+metal at its own level only: an mcon that joins Q to the VSS rail at the
+pull-down contact, a metal 1 stub that joins the QB bus to the VDD rail,
+and a metal 1 bar in each strap that joins the wordline to the VSS rail.
+The bitlines run through the row on metal 2 and are never tied to a rail.
+The row is drawn with its bitline contacts on the bottom edge, so the array
+places it as drawn above its top core row and flipped in Y below row 0, and
+each dummy shares the bitline contacts of the core row it abuts.
+`xschem/dummy_row.sch` is written by `sustainbitcells/dummyrow.py` from the
+bitcell symbol with the same ties, and signoff's LVS matches the extracted
+row to it with every bitline on its own port (102 devices, 36 ports).
+
+Each bitline of the block carries 18 cells: the 16 of the core and the two
+dummies. A read therefore sees 17 unaccessed cells. The dummies hold Q at
+VSS and QB at VDD with their access devices off, so they leak onto BL (and
+the replica bitline RBL) only. On BLB their access device joins two nodes
+at VDD and carries no current.
+
+### Guard ring
+
+`sustainbitcells.guardring.GuardRing` draws a closed P+ substrate ring tied
+to VSS around any box, with an optional N+ ring in n-well tied to VDD
+outside it. Its parameters are the enclosed box, the ring width (0.30 um by
+default) and the contact pitch (0.50 um by default). It refuses a ring
+narrower than a contact with its tap enclosure (0.25 um) and a pitch below
+the least contact pitch (0.36 um) before Magic runs. Contacts stand on every
+side and at the corners, no more than one pitch apart. A ring holds no
+device, so it is signed off inside the cells it guards, the matched pair now
+and the array later. The N+ ring option is not yet drawn in any cell that
+signoff judges.
+
+`python3 -m sustainbitcells.ringcheck GDS CELL [--pitch UM]` is the
+project's guard-ring check, written with KLayout's Python module. It takes
+the P+ tap (tap and psdm, outside n-well) of the flattened cell, and passes
+only if one of its polygons is a closed ring whose hole holds every diff and
+poly shape and every other P+ tap, and every point of that ring lies within
+half a pitch of a contact. It prints "guard ring" and exits 1 when the ring
+is missing, broken, leaves content outside or has a stretch of more than one
+pitch without contacts, and exits 2 on a file it cannot read. `make test`
+runs it on `build/gds/matched_pair.gds`. `tests/test_ringcheck.py` draws its
+cases with KLayout: a closed ring, a one-grid-step gap, contacts stopping
+for two pitches, a corner of the content outside, gaps just inside and just
+past one pitch, two rings, a missing file and a file that is not GDS. The
+check reads licon only, so a ring whose contacts carry no metal, or that is
+tied to a net other than VSS, still passes it. Those ties are judged by LVS
+of the cell the ring guards.
+
+### Matched pair
+
+`sustainbitcells.pair.MatchedPair` draws two devices of one type
+(nfet_01v8_lvt or pfet_01v8_lvt) with W, L and fingers per device as
+parameters, in a common-centroid order (ABBA for two fingers each, ABBAABBA
+for four) with a dummy finger at each end inside its guard ring. A dummy's
+gate is tied off (to VSS on the nfet) and both its sides lie on the end
+drain, so it carries no current. The width of the column slice is a
+parameter and defaults to two bitcell widths (3.96 um), taken from the
+bitcell generator so that it follows the sizing. Where the finger sequence
+does not fit across the slice, the generator stacks the fingers along the
+column with their gates across it, and it refuses a pair that fits neither
+way. The xschem schematic and symbol of the cell are written by
+`sustainbitcells/pair.py` with one kit device instance per finger,
+dummies included.
+
+The cell `matched_pair` is the input pair of the sense amplifier: two
+nfet_01v8_lvt, each of 2 fingers of W = 1.92 um and L = 0.84 um, stacked in
+the order D A B B A D, with ports DA, DB, GA, GB, S and VSS. The pfet
+option has an n-well with its own N+ body tap and a VPB port, and is not a
+cell of the sign-off.
+
+The pair is sized by a Pelgrom estimate from the kit. The only mismatch term
+of sky130_fd_pr__nfet_01v8_lvt is a threshold shift with a sigma of
+A / sqrt(W L) per finger, with A = 5.456 mV um (`sw_mm_vth0` in the kit's
+`models_global.spice`), drawn apart for each finger. A device of n fingers
+averages its fingers, and the pair is the difference of two devices:
+
+    sigma = sqrt(2) * A / sqrt(W L n) = sqrt(2) * 5.456 / sqrt(1.92 * 0.84 * 2) = 4.296 mV
+
+The sense amplifier's 4 sigma offset is at most 30 mV, and the pair takes at
+most 24 mV of it (the rest of the amplifier 18 mV, in quadrature), so the
+estimate leaves 6.8 mV for the mean and for the scatter of a 40-sample
+sigma (about 11 % a standard deviation).
+
+Bench `pair` (`benches/pair.sp`) holds both drains at VDD/2 and both
+sources at VSS, sweeps both gates together, and prints `pair_offset_mv`, the
+gate voltage of A less that of B where each carries 460 nA. That is the
+nominal current at tt with the gates at 0.45 V, near the input common mode
+of a sense amplifier on bitlines precharged to VDD. The same current needs
+about 0.53 V of gate at ss and 0.36 V at ff. Results of the sign-off run of
+2026-12-25 on the extracted cell, 40 samples at each corner
+(`doc/runs/signoff-2026-12-25.md`):
+
+| corner | mean (mV) | sigma (mV) | Pelgrom estimate (mV) | \|mean\| + 4 sigma (mV), at most 24 |
+|---|---|---|---|---|
+| tt, 27 C | 0.556 | 4.154 | 4.296 | 17.17 |
+| ss, -40 C | 0.552 | 4.162 | 4.296 | 17.20 |
+| ff, 125 C | 0.548 | 4.161 | 4.296 | 17.19 |
+
+The goal `pair_sigma_over_pelgrom_tt` holds the measured sigma at tt within
+0.8 to 1.25 of the estimate (0.967), which catches a factor of 2 or of
+sqrt(2). The three corners draw the same 40 samples and the model's only
+mismatch is the threshold shift, so ss and ff repeat tt to within 0.2 %. The
+mean of 0.55 mV is within one standard error (0.66 mV) of zero. The row
+`pair_width` holds the cell's width, ring and implant included, to at most
+3.96 um, two bitcell widths, and `tests/test_pair.py` holds that limit to the
+bitcell generator's width so that it follows the sizing.
 
 ## Sign-off
 
 `signoff run signoff/sram16x16.toml` judges DRC, LVS, extraction and LEF of
-all six cells and runs bench `cell` on the extracted bitcell over 40
+all eight cells and runs bench `cell` on the extracted bitcell over 40
 mismatch samples (seeds 1 to 40) at each corner: tt (27 C), ss (-40 C) and
 ff (125 C) of the specification, and the project's own skewed corners sf and
 fs at -40 and 125 C (`signoff/skewed.toml`, written by
-`signoff/skewed_rows.py`), all at 0.6 V. It also plants the fault
-`access_l_min` (see Planted faults).
+`signoff/skewed_rows.py`), all at 0.6 V. Bench `pair` runs on the
+extracted matched_pair over 40 samples at tt, ss and ff (rows in
+`signoff/pair.toml`). It also plants the fault `access_l_min` (see Planted
+faults).
 
 Two checks of signoff can't serve this library, and own checks stand in for
 them:
@@ -216,4 +347,5 @@ took 7 minutes.
 The array with its replica column, dummy rows and guard ring, its
 periphery, and the block with its pattern bench are not built yet. Their
 rows and the two faults that come with the array stand in `signoff/pending`,
-and `doc/sram16x16.rst` describes the block as it will be built.
+and `doc/sram16x16.rst` describes the block as it will be built. The
+primitives are the parts the array is assembled from.
