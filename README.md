@@ -50,14 +50,20 @@ Two more targets run outside CI. They need matplotlib
 | bitcell | 0.22, 0.22 | 0.42 | 1.980 x 2.395 | 4.7421 |
 | bitcell_ratio | 0.15, 0.205 | 0.35 | 1.840 x 2.390 | 4.3976 |
 | tapstrap, tapstrap_minl, tapstrap_ratio | | | 1.040 wide, at the height of their bitcell | |
-| tapstrap_cut | | | 1.040 x 2.395 | |
-| dummy_row | 17 bitcells and 4 strap cells | | 37.820 x 2.395 | 117.62 |
-| matched_pair | two nfet_01v8_lvt, 2 fingers of 1.92 / 0.84 um each | | 3.960 x 8.360 | 33.106 |
 
-Every width is 0.42 um. bitcell is the uniform upsize dL = 0.07 um and
+| primitive | content | width x height (um) | area (um2) |
+|---|---|---|---|
+| tapstrap_cut | tapstrap without the wordline feedthrough | 1.040 x 2.395 | |
+| dummy_row | 17 bitcells and 4 strap cells | 37.820 x 2.395 | 117.62 |
+| matched_pair | two nfet_01v8_lvt of 2 fingers each, W / L = 1.92 / 0.84 um a finger, in their guard ring | 3.960 x 8.360 | 33.106 |
+| guard ring of matched_pair | P+ ring 0.30 um wide, 46 contacts at 0.50 um pitch | 3.710 x 8.110 of tap, 3.960 x 8.360 with its implant | |
+
+Every bitcell width is 0.42 um. bitcell is the uniform upsize dL = 0.07 um and
 bitcell_ratio the access upsize dLa = 0.055 um that the sizing sweep chose
 (see Sizing below). The areas are the `area_um2` figures of the sign-off run
-of 2026-12-25 (`doc/runs/signoff-2026-12-25.md`), and they equal the
+of 2026-12-25 (`doc/runs/signoff-2026-12-25.md`), and the ring's boxes are
+those that `python3 -m sustainbitcells.ringcheck` printed for matched_pair in
+the same landing. The bitcell areas equal the
 generator's `sustainbitcells.bitcell.footprint`, which `tests/test_area.py`
 holds to the drawn LEF and GDS. The area ratio bitcell / bitcell_minl is
 1.0806, within the specification's 1.10.

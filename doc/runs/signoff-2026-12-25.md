@@ -1,6 +1,6 @@
 # Sign-off run of 2026-12-25
 
-Written by `doc/runs/keep_run.py` from the run of `signoff run signoff/sram16x16.toml` (signoff 1.6c) on 2026-12-25, on the design of commit 403f56c. The rows are copied from the run's spec/table.md, the goals and figures from its report.json. Bench cell ran on the extracted cells with seeds 1 to 40 at each corner.
+Written by `doc/runs/keep_run.py` from the run of `signoff run signoff/sram16x16.toml` (signoff 1.6c) on 2026-12-25, on the design of commit e461c77. The rows are copied from the run's spec/table.md, the goals and figures from its report.json. Bench cell ran on the extracted cells with seeds 1 to 40 at each corner.
 
 Verdict: OPEN. Checks: lock pass, drc open, lvs open, pex pass, lef pass, spec open, rebuilt n/a, goals open, faults open.
 
@@ -86,6 +86,13 @@ Verdict: OPEN. Checks: lock pass, drc open, lvs open, pex pass, lef pass, spec o
 | spread of log10 bitline leakage | no limit | 0.039114 | log10 A | fs_hot, sigma of 40 samples | 0.039114 | 0.039114 | measured (stretch) |
 | read current over the leakage of 15 unaccessed cells of the same sample | at least 10 | 14.809 | ratio | fs_hot sample 23 | 14.809 | 5.2047e+07 | met |
 | largest distance between each butterfly SNM and the same SNM found from N-curves with series noise | at most 3 | 0.55753 | mV | fs_cold sample 18 | 0.11284 | 0.55753 | met |
+| gate voltage of A less that of B at 460 nA each, drains at VDD/2 | no limit | 0.55606 | mV | tt, mean of 40 samples | 0.55606 | 0.55606 | measured (stretch) |
+| spread of the pair's offset | no limit | 4.1543 | mV | tt, sigma of 40 samples | 4.1543 | 4.1543 | measured (stretch) |
+| gate voltage of A less that of B at 460 nA each, drains at VDD/2 | no limit | 0.55158 | mV | ss, mean of 40 samples | 0.55158 | 0.55158 | measured (stretch) |
+| spread of the pair's offset | no limit | 4.1617 | mV | ss, sigma of 40 samples | 4.1617 | 4.1617 | measured (stretch) |
+| gate voltage of A less that of B at 460 nA each, drains at VDD/2 | no limit | 0.54757 | mV | ff, mean of 40 samples | 0.54757 | 0.54757 | measured (stretch) |
+| spread of the pair's offset | no limit | 4.1608 | mV | ff, sigma of 40 samples | 4.1608 | 4.1608 | measured (stretch) |
+| width of the matched pair, guard ring and implant included | at most 3.96 | 3.96 | um | the bounding box of matched_pair | 3.96 | 3.96 | met |
 | bits read back wrong when A, D and WE move right after the hold time and settle only at the setup time | at most 0 |  | bits |  |  |  | not measured |
 | bits compared in the pass with late inputs, reads and writes mixed | at least 512 |  | bits |  |  |  | not measured |
 | hold time of A, D and WE after the rising edge of CLK, as the datasheet states it and the bench uses it | at most 1 |  | ns |  |  |  | not measured |
@@ -115,6 +122,8 @@ Goals and figures of the same run:
 | cells_per_bitline_sf_hot | 209.38 |
 | cells_per_bitline_ss | 5.9136e+05 |
 | cells_per_bitline_tt | 9566.3 |
+| dummy_row.area_um2 | 117.62 |
+| dummy_row.wiring_fF | 38.508 |
 | hold_snm_4sigma_ff | 77.736 |
 | hold_snm_4sigma_fs_cold | 13.902 |
 | hold_snm_4sigma_fs_hot | -19.823 |
@@ -122,6 +131,12 @@ Goals and figures of the same run:
 | hold_snm_4sigma_sf_hot | 194.17 |
 | hold_snm_4sigma_ss | 172.39 |
 | hold_snm_4sigma_tt | 120.85 |
+| matched_pair.area_um2 | 33.106 |
+| matched_pair.wiring_fF | 4.9733 |
+| pair_offset_4sigma_ff | 17.191 |
+| pair_offset_4sigma_ss | 17.198 |
+| pair_offset_4sigma_tt | 17.173 |
+| pair_sigma_over_pelgrom_tt | 0.96702 |
 | read_snm_4sigma_ff | 74.767 |
 | read_snm_4sigma_fs_cold | 13.903 |
 | read_snm_4sigma_fs_hot | -19.804 |
@@ -178,6 +193,13 @@ Goals and figures of the same run:
 | spec.iread_log_sigma_sf_hot | 0.053385 |
 | spec.iread_log_sigma_ss | 0.16929 |
 | spec.iread_log_sigma_tt | 0.10637 |
+| spec.pair_offset_mean_ff | 0.54757 |
+| spec.pair_offset_mean_ss | 0.55158 |
+| spec.pair_offset_mean_tt | 0.55606 |
+| spec.pair_offset_sigma_ff | 4.1608 |
+| spec.pair_offset_sigma_ss | 4.1617 |
+| spec.pair_offset_sigma_tt | 4.1543 |
+| spec.pair_width | 3.96 |
 | spec.read_snm_mean_ff | 115.54 |
 | spec.read_snm_mean_fs_cold | 63.874 |
 | spec.read_snm_mean_fs_hot | 28.874 |
