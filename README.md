@@ -331,22 +331,24 @@ with the array.
 
 ## CI wall times
 
-Measured on a clean clone of commit 403f56c with an empty HOME, on this
+Measured on a clean clone of commit 0cd2b76 with an empty HOME, on this
 machine with `.ci/run` held to two cores by `taskset -c 0,1`:
 
 | step | wall time |
 |---|---|
-| install Debian and Python packages, check tools | 11 s |
+| install Debian and Python packages, check tools | 7 s |
 | `make netlists layouts` | under 10 s |
-| pytest, with the tile and strap checks and the bench comparisons | 131 s |
-| `signoff run`: DRC, LVS, extraction and LEF | 24 s |
-| `signoff run`: bench cell, 280 runs at seven corners | 1110 s |
-| `signoff run`: the fault access_l_min, 40 runs at ff | 152 s |
-| whole `.ci/run` | 1412 s (23.5 minutes) |
+| pytest, with the tile and strap checks and the bench comparisons | 102 s |
+| guard-ring check of matched_pair | under 1 s |
+| `signoff run`: DRC, LVS, extraction and LEF of eight cells | 17 s |
+| `signoff run`: bench cell, 280 runs at seven corners, and bench pair, 120 runs at three | 863 s |
+| `signoff run`: the fault access_l_min, 40 runs at ff | 150 s |
+| whole `.ci/run` | 1129 s (18.8 minutes) |
 
-The bench costs about 8 s of one core a sample, most of it in the twenty
-N-curves of each noise-lobe bisection. On all eight cores the same sign-off
-took 7 minutes.
+Bench pair takes about a minute of that. On the same two cores, 40 of its
+samples at ss took 28 s through `signoff sim`, extraction included. Bench
+cell costs about 8 s of one core a sample, most of it in the twenty N-curves
+of each noise-lobe bisection.
 
 ## Not built yet
 
