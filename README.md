@@ -117,8 +117,10 @@ at VDD and carries no current.
 to VSS around any box, with an optional N+ ring in n-well tied to VDD
 outside it. Its parameters are the enclosed box, the ring width (0.30 um by
 default) and the contact pitch (0.50 um by default). It refuses a ring
-narrower than a contact with its tap enclosure (0.25 um) and a pitch below
-the least contact pitch (0.36 um) before Magic runs. Contacts stand on every
+narrower than a contact with 0.04 um of tap on both sides (0.25 um, the
+diffusion's licon.5a kept on taps too, beside the 0.12 um of licon.7 along
+the ring) and a pitch below the least contact pitch (0.36 um) before Magic
+runs. Contacts stand on every
 side and at the corners, no more than one pitch apart. A ring holds no
 device, so it is signed off inside the cells it guards, the matched pair now
 and the array later. The N+ ring option is not yet drawn in any cell that
