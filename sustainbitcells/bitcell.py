@@ -15,6 +15,7 @@ DIFF_END = HALF_CONTACT + rule.DIFF_ENCLOSE_CONTACT
 M1_TRACK = rule.MCON + 2 * rule.M1_ENCLOSE_MCON
 M1_TRACK_WIDE = rule.MCON + 2 * rule.M1_ENCLOSE_MCON_END
 VIA_HALF = rule.VIA1 / 2
+WORDLINE_M1 = VIA_HALF + rule.VIA1_ENCLOSE_END + rule.M1_SPACING
 
 
 @dataclass(frozen=True)
@@ -49,6 +50,11 @@ class Frame:
     @property
     def area(self):
         return round(self.width * self.top, 6)
+
+    @property
+    def n_mid(self):
+        """Height of the VSS rail, across the middle of the pull-down diffusion."""
+        return (self.ndiff + self.ndiff_top) / 2
 
 
 def frame(sizes: Sizes) -> Frame:
@@ -112,7 +118,7 @@ def draw(name: str, sizes: Sizes) -> Layout:
     width, top = cell.width, cell.top
     layout = Layout(name, width, top, site=f"{name}_site")
     contact = rule.CONTACT
-    n_mid = (cell.ndiff + cell.ndiff_top) / 2
+    n_mid = cell.n_mid
     p_mid = cell.pdiff + s.w_pu / 2
     q_n_right = cell.q_n + contact
     q_p_right = cell.q_p + contact
@@ -168,7 +174,7 @@ def draw(name: str, sizes: Sizes) -> Layout:
     layout.rect("poly", 0, GATE_START, cell.half, GATE_START + s.l_pg)
     layout.centred("poly", 0, cell.wordline_pc, 2 * POLY_PAD_LONG_HALF, 2 * POLY_PAD_HALF)
     layout.centred("pc", 0, cell.wordline_pc, contact, contact)
-    wordline_m1 = VIA_HALF + rule.VIA1_ENCLOSE_END + rule.M1_SPACING
+    wordline_m1 = WORDLINE_M1
     wordline_mcon = wordline_m1 + rule.M1_ENCLOSE_MCON
     layout.rect("li", -LI_LONG_HALF, cell.wordline_pc - HALF_CONTACT, LI_LONG_HALF, wordline_mcon + rule.MCON)
     layout.rect("mcon", -HALF_CONTACT, wordline_mcon, HALF_CONTACT, wordline_mcon + rule.MCON)

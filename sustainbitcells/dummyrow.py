@@ -3,7 +3,7 @@
 from . import rowplan
 from . import tech as rule
 from . import tapstrap
-from .bitcell import HALF_CONTACT, M1_TRACK, VIA_HALF, frame
+from .bitcell import HALF_CONTACT, M1_TRACK, WORDLINE_M1, frame
 from .layout import Layout
 from .sizing import Sizes
 
@@ -28,7 +28,6 @@ class DummyRow:
     def __init__(self, name, bitcell, sizes: Sizes, strap, columns=16, replica=True, straps=None):
         self.name = name
         self.bitcell = bitcell
-        self.sizes = sizes
         self.strap = strap
         self.cut = f"{strap}_cut"
         self.names = rowplan.column_names(columns, replica)
@@ -36,26 +35,13 @@ class DummyRow:
         self.frame = frame(sizes)
         self.strap_width = tapstrap.width()
         self.slots = rowplan.plan(self.frame.width, self.strap_width, self.names, self.straps, replica)
-        runs = self._runs()
-        untied = [run for run, (left, right) in runs.items() if rowplan.STRAP not in (left, right)]
-        if untied:
-            raise ValueError(f"bitcell runs {untied} have no strap that ties their wordline")
 
-    def _runs(self):
-        """Return {run index: (strap kind on the left, strap kind on the right)}."""
-        kinds = [slot.kind for slot in self.slots]
-        runs, run, left = {}, -1, None
-        for kind in kinds:
-            if kind == rowplan.CELL:
-                if left is not None:
-                    run += 1
-                    runs[run] = (left, None)
-                    left = None
-            else:
-                if run >= 0 and runs[run][1] is None:
-                    runs[run] = (runs[run][0], kind)
-                left = kind
-        return runs
+        # each run of cells between two straps needs one that ties its wordline
+        positions = sorted(self.straps)
+        untied = [f"{left} to {right - 1}" for left, right in zip(positions, positions[1:])
+                  if rowplan.STRAP not in (self.straps[left], self.straps[right])]
+        if untied:
+            raise ValueError(f"bitcell runs {', '.join(untied)} have no strap that ties their wordline")
 
     @property
     def ports(self):
@@ -69,8 +55,7 @@ class DummyRow:
         top = cell.top
         width = rowplan.width(self.slots)
         layout = Layout(self.name, width, top, lef_class="BLOCK")
-        n_mid = (cell.ndiff + cell.ndiff_top) / 2
-        wordline_m1 = VIA_HALF + rule.VIA1_ENCLOSE_END + rule.M1_SPACING
+        n_mid = cell.n_mid
         stripe = rule.M2_WIDTH / 2
 
         # ties in the bitcell's own frame: Q to the VSS rail at its
@@ -103,7 +88,7 @@ class DummyRow:
                 # tie the wordline to the VSS rail across the strap
                 if slot.kind == rowplan.STRAP:
                     centre = slot.x + slot.width / 2
-                    layout.rect("m1", centre - M1_TRACK / 2, wordline_m1, centre + M1_TRACK / 2,
+                    layout.rect("m1", centre - M1_TRACK / 2, WORDLINE_M1, centre + M1_TRACK / 2,
                                 n_mid + M1_TRACK / 2)
 
         # supply ports on the rails over the first strap

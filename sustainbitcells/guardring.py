@@ -2,6 +2,7 @@
 
 from . import tech as rule
 from .layout import Layout
+from .sizing import on_grid
 
 HALF_CONTACT = rule.CONTACT / 2
 LEAST_WIDTH = round(rule.CONTACT + 2 * rule.TAP_ENCLOSE_CONTACT, 3)
@@ -22,10 +23,6 @@ class RingError(ValueError):
 
 def steps(value):
     return round(value / rule.GRID)
-
-
-def on_grid(value):
-    return abs(value / rule.GRID - round(value / rule.GRID)) < 1e-6
 
 
 def spread(start, end, pitch):

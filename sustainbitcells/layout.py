@@ -45,6 +45,15 @@ class Instance:
 ORIENTATION = {(False, False): "", (True, False): "h", (False, True): "v", (True, True): "180"}
 
 
+def getcell(cell, x, y, width, height, flip_x=False, flip_y=False, origin=(0, 0)):
+    """Return the Magic command that places a subcell by the lower left corner of its abutment box."""
+    parent_x = x + (width if flip_x else 0)
+    parent_y = y + (height if flip_y else 0)
+    words = ["getcell", cell, ORIENTATION[(flip_x, flip_y)], "child", f"{origin[0]:g}um", f"{origin[1]:g}um",
+             "parent", f"{parent_x:.4f}um", f"{parent_y:.4f}um"]
+    return " ".join(word for word in words if word)
+
+
 @dataclass
 class Layout:
     """Shapes of one cell in um, written out as a Magic Tcl script."""
@@ -58,7 +67,6 @@ class Layout:
     symmetry: str = "X Y"
     lef_class: str = "CORE"
     instances: list = field(default_factory=list)
-    search: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.rects.append(Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1)))
@@ -78,19 +86,11 @@ class Layout:
             self.rect(item.layer, 2 * centre_x - item.x1, item.y0, 2 * centre_x - item.x0, item.y1)
 
     def tcl(self, mag_dir, gds_path, lef_path):
-        lines = ["drc off", f"cd {mag_dir}"]
-        if self.search:
-            folders = " ".join("{" + str(folder) + "}" for folder in self.search)
-            lines.append(f"path search [list {folders}]")
-        lines += [f"load {self.name} -silent", "select top cell", "erase *"]
+        lines = ["drc off", f"cd {mag_dir}", f"load {self.name} -silent", "select top cell", "erase *"]
 
         # place subcells, flipped about their own abutment box
         for item in self.instances:
-            parent_x = item.x + (item.width if item.flip_x else 0)
-            parent_y = item.y + (item.height if item.flip_y else 0)
-            words = ["getcell", item.cell, ORIENTATION[(item.flip_x, item.flip_y)], "child", "0", "0",
-                     "parent", f"{parent_x:g}um", f"{parent_y:g}um"]
-            lines.append(" ".join(word for word in words if word))
+            lines.append(getcell(item.cell, item.x, item.y, item.width, item.height, item.flip_x, item.flip_y))
         for cell in sorted({item.cell for item in self.instances}):
             lines.append(f"if {{[lsearch -exact [cellname list children {self.name}] {cell}] < 0}} "
                          f"{{puts \"Error: cannot read subcell {cell}\"; quit -noprompt}}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import bitcell, magic, sizing
 from . import tech as rule
-from .guardring import DEFAULT_PITCH, DEFAULT_WIDTH, GuardRing, on_grid
+from .guardring import DEFAULT_PITCH, DEFAULT_WIDTH, GuardRing
 from .layout import Layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,10 +29,6 @@ MODELS = ("combined", "continuous")
 
 class PairError(ValueError):
     pass
-
-
-def size_text(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 @dataclass(frozen=True)
@@ -161,7 +157,7 @@ class MatchedPair:
         self.kind = DEVICES[device]
         self.device = device
         for label, value in (("W", width), ("L", length)):
-            if not on_grid(value):
+            if not sizing.on_grid(value):
                 raise PairError(f"{label} = {value} um is off the {rule.GRID} um grid")
         if width < rule.LVT_WIDTH - 1e-9:
             raise PairError(f"W = {width} um is below the {rule.LVT_WIDTH} um of the lvt models")
@@ -397,14 +393,14 @@ class MatchedPair:
                 lines.append(f"N {start[0]} {start[1]} {end[0]} {end[1]} {{lab={net}}}")
                 labels.append((end, net, terminal != "G"))
             lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} 0 0 0 {{name=M{finger}{counts[finger]}")
-            lines += [f"L={size_text(self.length)}", f"W={size_text(self.width)}", "nf=1", "mult=1",
+            lines += [f"L={sizing.size_text(self.length)}", f"W={sizing.size_text(self.width)}", "nf=1", "mult=1",
                       f"model={model}", "spiceprefix=X", "}"]
         for number, (point, net, right) in enumerate(labels, start=1):
             lines.append(f"C {{devices/lab_pin.sym}} {point[0]} {point[1]} 0 {1 if right else 0} "
                          f"{{name=l{number} lab={net}}}")
         for number, port in enumerate(self.ports(), start=1):
             lines.append(f"C {{devices/iopin.sym}} -200 {-200 + 20 * number} 0 1 {{name=p{number} lab={port}}}")
-        lines.append(f"T {{{self.name}: {self.device} pair, W={size_text(self.width)} L={size_text(self.length)}, "
+        lines.append(f"T {{{self.name}: {self.device} pair, W={sizing.size_text(self.width)} L={sizing.size_text(self.length)}, "
                      f"{self.fingers} fingers each, {''.join(self.order)}}} -200 -260 0 0 0.4 0.4 {{}}")
         lines.append(f"T {{{GENERATED}}} -200 120 0 0 0.3 0.3 {{}}")
         return "\n".join(lines) + "\n"

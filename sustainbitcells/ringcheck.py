@@ -8,7 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-PITCH = 0.5
+from .guardring import DEFAULT_PITCH as PITCH
+
 LISTED = 20
 GDS_HEADER = b"\x00\x06\x00\x02"
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "poly": (66, 20),

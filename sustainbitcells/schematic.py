@@ -24,18 +24,14 @@ class SchematicError(RuntimeError):
     pass
 
 
-def size_text(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".")
-
-
 def variant(template: str, name: str, sizes: sizing.Sizes) -> str:
     """Return the template schematic with the sizes of one variant."""
 
     def resize(match):
         width_key, length_key = DEVICE_SIZES[match.group(1)]
         body = match.group(2)
-        body = re.sub(r"^L=.*$", "L=" + size_text(getattr(sizes, length_key)), body, flags=re.M)
-        body = re.sub(r"^W=.*$", "W=" + size_text(getattr(sizes, width_key)), body, flags=re.M)
+        body = re.sub(r"^L=.*$", "L=" + sizing.size_text(getattr(sizes, length_key)), body, flags=re.M)
+        body = re.sub(r"^W=.*$", "W=" + sizing.size_text(getattr(sizes, width_key)), body, flags=re.M)
         return "{name=" + match.group(0)[6:9] + "\n" + body + "}"
 
     text, count = DEVICE.subn(resize, template)

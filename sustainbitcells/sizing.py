@@ -20,6 +20,11 @@ class Sizes:
     l_pg: float
 
 
+def size_text(value):
+    """Write a size in um as the schematics carry it, without trailing zeros."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 

@@ -1,7 +1,7 @@
 """Well-tap and strap cell"""
 
 from . import tech as rule
-from .bitcell import DIFF_END, HALF_CONTACT, LI_LONG_HALF, M1_TRACK, VIA_HALF, frame
+from .bitcell import DIFF_END, HALF_CONTACT, LI_LONG_HALF, M1_TRACK, VIA_HALF, WORDLINE_M1, frame
 from .layout import Layout
 from .sizing import Sizes
 
@@ -26,8 +26,8 @@ def draw(name: str, sizes: Sizes, wordline=True) -> Layout:
     span = width()
     centre = span / 2
     layout = Layout(name, span, top, site=f"{name}_site")
-    n_mid = (cell.ndiff + cell.ndiff_top) / 2
-    wordline_m1 = VIA_HALF + rule.VIA1_ENCLOSE_END + rule.M1_SPACING
+    n_mid = cell.n_mid
+    wordline_m1 = WORDLINE_M1
 
     # wells at the bitcell's rows, the n-well reaching past the shared N+ tap
     nwell_top = top + TAP_HALF_LONG + rule.NWELL_ENCLOSE_NTAP

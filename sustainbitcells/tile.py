@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .build import BITCELLS, STRAP_OF
 from . import magic
+from .layout import getcell
 
 STRAP_FOR = {bitcell: strap for strap, bitcell in STRAP_OF.items()}
 ROW_COUNTS = (3,)
@@ -20,7 +21,6 @@ LAMBDA_UM = 0.01
 DRC_MARGIN_UM = 5
 TIMEOUT = 600
 MARK = "tile:"
-ORIENTATION = {(False, False): "", (True, False): "h", (False, True): "v", (True, True): "180"}
 REPORT_VALUE = re.compile(r"^(edge-pair|edge|polygon|box): (.*)$")
 NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")
 
@@ -127,12 +127,8 @@ def tcl(name, placements, search_dirs, out_dir, gds_path):
 
     # place each instance by the lower left corner of its abutment box
     for item in placements:
-        parent_x = item.x + (item.width if item.flip_x else 0)
-        parent_y = item.y + (item.height if item.flip_y else 0)
-        words = ["getcell", item.cell, ORIENTATION[(item.flip_x, item.flip_y)],
-                 "child", f"{item.origin[0]:g}um", f"{item.origin[1]:g}um",
-                 "parent", f"{parent_x:.4f}um", f"{parent_y:.4f}um"]
-        lines.append(" ".join(word for word in words if word))
+        lines.append(getcell(item.cell, item.x, item.y, item.width, item.height, item.flip_x, item.flip_y,
+                             item.origin))
 
     # stop on a cell that Magic could not read
     for cell in sorted({item.cell for item in placements}):
