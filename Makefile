@@ -20,6 +20,8 @@ signoff: netlists layouts
 test: netlists layouts
 	$(PYTHON) -m pytest
 	$(PYTHON) -m sustainbitcells.ringcheck build/gds/matched_pair.gds matched_pair
+	$(PYTHON) -m sustainbitcells.ringcheck build/gds/array_column.gds array_column
+	$(PYTHON) -m sustainbitcells.ringcheck build/gds/array16x16.gds array16x16
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending

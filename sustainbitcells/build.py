@@ -4,18 +4,32 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bitcell, dummyrow, magic, pair, sizing, tapstrap
+from . import array, bitcell, magic, pair, sizing, tapstrap
 
 BITCELLS = ("bitcell_minl", "bitcell", "bitcell_ratio")
 STRAP_OF = {"tapstrap": "bitcell", "tapstrap_minl": "bitcell_minl", "tapstrap_ratio": "bitcell_ratio"}
 STRAPS = tuple(STRAP_OF)
+STRAP_FOR = {variant: strap for strap, variant in STRAP_OF.items()}
 CUT_STRAP_OF = {"tapstrap_cut": "bitcell"}
-BLOCKS = ("dummy_row", "matched_pair")
+TILES = {"tile_minl": "bitcell_minl", "tile_ratio": "bitcell_ratio"}
+BLOCKS = ("dummy_row", "matched_pair", *TILES, "array_column", "array16x16")
 
 
 def dummy_row(sizes):
-    """The block's dummy edge row: the replica column and 16 columns of bitcell."""
-    return dummyrow.DummyRow("dummy_row", "bitcell", sizes["bitcell"], "tapstrap")
+    """The block's dummy edge row: the load and replica columns and 16 columns of bitcell."""
+    return array.Array("dummy_row", "bitcell", sizes["bitcell"], "tapstrap", 0, 16, replica=True,
+                       loads=array.LOADS, dummies=(array.ABOVE,), ring=False)
+
+
+def arrays(sizes):
+    """Return the arrays of the library: the block's core, its bench column and the rival tiles."""
+    found = [dummy_row(sizes)]
+    for name, variant in TILES.items():
+        found.append(array.Array(name, variant, sizes[variant], STRAP_FOR[variant], 3, 8, dummies=(), ring=False))
+    found.append(array.Array("array_column", "bitcell", sizes["bitcell"], "tapstrap", 16, 1))
+    found.append(array.Array("array16x16", "bitcell", sizes["bitcell"], "tapstrap", 16, 16, replica=True,
+                             loads=array.LOADS, active=array.ACTIVE))
+    return found
 
 
 def layouts(sizes):
@@ -28,8 +42,8 @@ def layouts(sizes):
     cells += [tapstrap.draw(name, sizes[CUT_STRAP_OF[name]], wordline=False) for name in CUT_STRAP_OF]
 
     # blocks last, since Magic reads their subcells from the same folder
-    cells.append(dummy_row(sizes).draw())
     cells.append(pair.MatchedPair().draw())
+    cells += [item.draw() for item in arrays(sizes)]
     return cells
 
 

@@ -118,9 +118,11 @@ class Layout:
             lines.append(f"property LEFsite {self.site}")
         lines.append(f'property LEFsymmetry "{self.symmetry}"')
 
-        # write the views
+        # write the views of the top cell, which Magic would otherwise take
+        # from the box's last position where the top cell holds no paint there
         lines += [
             f"save {self.name}",
+            "select top cell",
             f"gds write {gds_path}",
             f"lef write {lef_path}",
             "quit -noprompt",

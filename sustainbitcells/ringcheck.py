@@ -121,8 +121,9 @@ def check(path, name, pitch=PITCH):
     # pass on any ring that encloses the content and is contacted
     for ring in rings:
         if not ring.enclosure and not ring.contact:
-            return 0, [f"pass: guard ring of {name}, outer box {span(ring.outer, dbu)}, inner box "
-                       f"{span(ring.inner, dbu)}, {ring.contacts} contacts at {pitch:g} um pitch"]
+            # the words "guard ring" stand in failures only, where the planted fault looks for them
+            return 0, [f"pass: closed P+ ring of {name} around its content, outer box {span(ring.outer, dbu)}, "
+                       f"inner box {span(ring.inner, dbu)}, {ring.contacts} contacts at {pitch:g} um pitch"]
 
     # report the rings that enclose the content, or every ring when none does
     chosen = [ring for ring in rings if not ring.enclosure] or rings

@@ -8,6 +8,7 @@ STRAP = "strap"
 CUT = "cut"
 CELL = "cell"
 REPLICA = "R"
+LOAD = "L"
 
 
 @dataclass(frozen=True)
@@ -19,29 +20,43 @@ class Slot:
     flip_x: bool = False
 
 
-def block_straps(columns=16, every=8, replica=True):
+def column_names(columns, replica=True, loads=0):
+    """Return the names of a row's bitcell columns, left to right.
+
+    The load columns (L0, L1, ...) carry the replica bitline's load and
+    stand left of the replica column R, which stands left of column 0.
+    """
+    if loads and not replica:
+        raise ValueError("load columns belong to a replica column")
+    if loads < 0:
+        raise ValueError("the count of load columns cannot be negative")
+    names = [f"{LOAD}{index}" for index in range(loads)] + ([REPLICA] if replica else [])
+    return names + [str(index) for index in range(columns)]
+
+
+def block_straps(columns=16, every=8, replica=True, loads=0):
     """Return {cell index: strap kind} of the block's strap columns.
 
     A strap stands at both sides and every `every` columns. With a replica
-    column at index 0, the strap between it and column 0 is cut, so that no
-    array wordline reaches a replica cell.
+    column, the straps on both sides of it are cut (the left one only where
+    load columns stand there), so that no array wordline reaches a replica
+    cell and no replica wordline reaches a load cell.
     """
     if columns < 1 or every < 1:
         raise ValueError("a row needs at least one column and a strap interval of at least one")
-    offset = 1 if replica else 0
-    straps = {0: STRAP, offset + columns: STRAP}
+    names = column_names(columns, replica, loads)
+    first = names.index("0")
+    straps = {0: STRAP, len(names): STRAP}
     if replica:
-        straps[1] = CUT
+        straps[first] = CUT
+    if loads:
+        straps[loads] = CUT
     for index in range(every, columns, every):
-        straps[offset + index] = STRAP
+        straps[first + index] = STRAP
     return dict(sorted(straps.items()))
 
 
-def column_names(columns, replica=True):
-    return ([REPLICA] if replica else []) + [str(index) for index in range(columns)]
-
-
-def plan(cell_width, strap_width, names, straps, replica=True):
+def plan(cell_width, strap_width, names, straps):
     """Return the Slots of one row, left to right.
 
     `names` names every bitcell column and `straps` maps a cell index to the
@@ -62,8 +77,12 @@ def plan(cell_width, strap_width, names, straps, replica=True):
         raise ValueError(f"strap positions {outside} lie outside a row of {count} cells")
     if straps.get(0) != STRAP or straps.get(count) != STRAP:
         raise ValueError("a row needs a strap with its wordline feedthrough at both ends")
-    if replica and straps.get(1) != CUT:
-        raise ValueError("the strap between the replica column and column 0 must be cut")
+    if REPLICA in names:
+        replica = names.index(REPLICA)
+        if straps.get(replica + 1) != CUT:
+            raise ValueError("the strap between the replica column and column 0 must be cut")
+        if replica > 0 and straps.get(replica) != CUT:
+            raise ValueError("the strap between the load columns and the replica column must be cut")
 
     slots, x, run = [], 0.0, 0
     for index in range(count + 1):

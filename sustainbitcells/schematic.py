@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import pair, sizing
-from .build import BITCELLS, BLOCKS, STRAPS, dummy_row
+from .build import BITCELLS, BLOCKS, STRAPS, arrays
 
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
@@ -63,7 +63,8 @@ def schematics(sizes=None):
     for name in STRAPS:
         if name != "tapstrap":
             files[f"{name}.sch"] = strap(strap_template, name)
-    files["dummy_row.sch"] = dummy_row(sizes).schematic()
+    for item in arrays(sizes):
+        files[f"{item.name}.sch"] = item.schematic()
     files.update(pair.files())
     return files
 

@@ -67,16 +67,20 @@ def run_deck(deck, folder, marker):
     return done.stdout
 
 
-def run_bench(folder, netlist, process="tt", temp=27, seed=None, cell="bitcell", options=()):
-    """Run the bench script as signoff would, with a header of the kit's own section."""
+def run_bench(folder, netlist, process="tt", temp=27, seed=None, cell="bitcell", options=(), script="benches/cell.py"):
+    """Run a bench script as signoff would, with a header of the kit's own section.
+
+    The cell bench takes the cell's name as its argument; give cell=None for a bench without one.
+    """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     header = write_header(folder, process, temp, seed)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_CORNER=process, SIGNOFF_PROCESS=process,
                        SIGNOFF_VDD=str(VDD), SIGNOFF_TEMP=str(temp), SIGNOFF_SEED="" if seed is None else str(seed),
                        SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
-    print(f"running benches/cell.py on {Path(netlist).name} at {process} {temp} C"
+    print(f"running {script} on {Path(netlist).name} at {process} {temp} C"
           + (f", sample {seed}" if seed is not None else ""))
-    done = subprocess.run(["python3", "benches/cell.py", cell, *options], cwd=ROOT, env=environment,
+    done = subprocess.run(["python3", script, *([cell] if cell else []), *options], cwd=ROOT, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     print(done.stderr.strip())
     return done

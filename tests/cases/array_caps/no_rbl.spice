@@ -1,0 +1,6 @@
+* the array's ports without RBL
+.subckt array16x16 WL0 RWL BL7 BLB7 RBLB VDD VSS
+Cw0 BL7 BLB7 2.97f
+Cw1 BL7 VSS 3.2f
+Cw3 q0_7 qb0_7 0.4f
+.ends array16x16

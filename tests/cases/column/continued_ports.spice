@@ -1,0 +1,11 @@
+* one core cell of array_column, its ports on two lines
+.subckt array_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ BL0 BLB0 VDD VSS
+X0 q0_0 WL0 BL0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.22
+X1 q0_0 qb0_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.22
+X2 q0_0 qb0_0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42
+X3 qb0_0 WL0 BLB0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.22
+X4 qb0_0 q0_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.22
+X5 qb0_0 q0_0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42
+C0 BL0 q0_0 3.6e-17
+.ends array_column

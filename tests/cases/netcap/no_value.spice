@@ -1,0 +1,4 @@
+* a capacitor line without its value
+.subckt pair BL BLB
+Cw0 BL BLB
+.ends

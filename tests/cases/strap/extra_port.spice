@@ -1,3 +1,0 @@
-* strap schematic with a fourth port
-.subckt tapstrap VDD VSS WL VPB
-.ends

@@ -1,3 +1,0 @@
-* strap schematic without WL
-.subckt tapstrap VDD VSS
-.ends

@@ -1,2 +1,0 @@
-* strap schematic cut short
-.subckt tapstrap VDD VSS WL

@@ -1,3 +1,0 @@
-* netlist of another cell
-.subckt tapstrap_other VDD VSS WL
-.ends

@@ -1,3 +1,0 @@
-* strap schematic with VSS wired onto VDD
-.subckt tapstrap VDD VDD WL
-.ends
