@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: all netlists layouts signoff test study sweep clean
+.PHONY: all netlists layouts extracted signoff test study sweep clean
 
 all: netlists layouts signoff
 
@@ -16,8 +16,12 @@ layouts:
 signoff: netlists layouts
 	signoff run $(CONFIG)
 
+# flat extractions that the bench tests simulate, in build/extracted
+extracted: netlists layouts
+	signoff extract $(CONFIG) bitcell array_column array16x16
+
 # pytest and the guard-ring check first, then the sign-off, then the open items
-test: netlists layouts
+test: netlists layouts extracted
 	$(PYTHON) -m pytest
 	$(PYTHON) -m sustainbitcells.ringcheck build/gds/matched_pair.gds matched_pair
 	$(PYTHON) -m sustainbitcells.ringcheck build/gds/array_column.gds array_column
