@@ -26,10 +26,13 @@ First review
      - Dummy bitlines stay on the column untied, their WL at VSS and Q, QB
        tied through the ports. The wordline is broken between the replica
        column and column 0.
-     - The LVS of ``dummy_row`` in ``signoff run``, against a schematic
-       with every bitline on its own port and WL, Q and QB tied (102
-       devices and 36 ports match in the run of 2026-12-25). The array's
-       LVS and the pattern bench follow with the array and block parts.
+     - The LVS of ``dummy_row`` and of ``array16x16`` in ``signoff run``,
+       against schematics in which the dummies' bitlines are the columns'
+       own and every bitline of the array carries its 18 cells
+       (``tests/test_array.py`` counts them in the generated schematic).
+       ``array16x16`` passes with 32 separate bitlines, RBL and RBLB in the
+       run of the array's landing. The pattern bench follows with the block
+       part.
    * - 2
      - The sizing judged only tt, ss and ff. At fs and 125 C the hold SNM
        mean minus 4 sigma was 9 mV for uniform +0.10 um.
@@ -162,17 +165,22 @@ of the first table.
      - A strap without the wordline feedthrough (``tapstrap_cut``) stands
        between the replica column and column 0, and the dummy rows carry it
        at that position too.
-     - ``tests/test_dummyrow.py``: the block's strap positions hold the cut
-       strap at index 1, and a row with a replica column but without it is
-       refused. ``dummy_row`` is drawn with it and passes DRC and LVS in
-       ``signoff run``. The LVS of the array against separate RWL and
-       WL[15:0] follows with the array part.
+     - The LVS of ``array16x16`` in ``signoff run`` against a schematic
+       that keeps RWL and WL0 to WL15 apart, which passes in the run of the
+       array's landing. ``tests/test_array.py``: the block's strap positions
+       cut both sides of the replica column, a row without either cut is
+       refused, and a drawing whose strap would join RWL to the load
+       columns' VSS wordline is refused.
    * - 14
      - Replica cells tied at Q skip their pull-down.
      - high
      - The active replica cells tie only QB to VDD.
-     - The read margin row (column periphery part). The dummy row ties Q,
-       as a dummy should, and is not used as a replica cell.
+     - ``array16x16``: its replica cells tie only QB to VDD (the LVS of the
+       array against a schematic in which each replica cell's Q is its own
+       net), and ``tests/test_array.py`` holds those nets. Row
+       ``replica_load`` holds RBL's drawn load at 1.05 times 4 differential
+       bitlines. The read margin row with the replica's own mismatch
+       follows with the column periphery part.
    * - 15
      - Sixteen slices at the cell pitch drift off the columns across the
        middle strap, and the pair had no width limit.
@@ -192,14 +200,19 @@ of the first table.
        the replica-length fault is caught for the wrong reason.
      - high
      - The patch keeps the replica inside the array's cell frame.
-     - The fault ``replica_length`` (array part, its key
-       ``unbuilt:fault:replica_length`` in ``signoff/pending``).
+     - The fault ``replica_length`` in ``signoff run``, caught by the LVS of
+       ``array16x16``. A run of the patched copy passed the DRC of
+       ``array16x16`` and its LVS named the replica devices' length
+       (0.24 against 0.22 um) and nothing else (README, Planted faults).
    * - 17
      - The new benches had no line in the CI budget.
      - medium
      - Every bench has a line in the CI times of the README.
-     - Bench ``pair``: 120 runs, measured in the CI run of this landing
-       (README, CI wall times).
+     - Bench ``pair``: 120 runs, measured in the CI run of its landing.
+       Bench ``column`` runs on ``array_column``, one DC session a sample,
+       and bench ``array_caps`` reads the bitline capacitance from the
+       whole array's extraction; both are timed in the CI run of the
+       array's landing (README, CI wall times).
 
 Parts of the primitives
 -----------------------
@@ -346,15 +359,18 @@ and the issues. Its findings, with what was done:
      - medium
      - The tile check draws 3 rows of 8 alternately mirrored columns
        between straps, the strap pitch of the array.
-     - ``tests/test_tile.py``, which also checks that the tile holds both
-       column abutments.
+     - ``tile_minl`` and ``tile_ratio``, drawn by the array generator at the
+       array's strap pitch and judged by signoff's own DRC (they replaced the
+       tile check); ``tests/test_array.py`` holds their rows and columns.
    * - 6
      - A strap whose WL feedthrough is cut in the middle could pass the
        strap check.
      - low
-     - None needed. The check fails on any node that is on no port.
-     - ``tests/test_strapcheck.py`` draws a strap with a cut feedthrough and
-       it fails.
+     - None needed. The strap check is gone; a strap whose feedthrough is
+       cut leaves a wordline segment on no port.
+     - The LVS of ``tile_minl``, ``tile_ratio``, ``array_column`` and
+       ``array16x16``, whose schematics join each row's wordline across its
+       straps.
    * - 7
      - A deck of bare devices without junction areas and perimeters reads a
        fixed junction current at ss about 100 times the channel leakage.
@@ -362,3 +378,114 @@ and the issues. Its findings, with what was done:
      - The xschem netlists carry ad, as, pd and ps, and the gmin test runs
        on them.
      - ``tests/test_schematic.py`` fails if a device lacks them.
+
+Parts of the array
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - What could go wrong
+     - Covered by
+   * - Array generator
+     - Rows that do not share their edges, a strap that joins two
+       wordlines, a wordline that never leaves the array, a drawn tie that
+       its schematic lacks.
+     - ``tests/test_array.py`` (row flips alternate from core row 0 and rows
+       flipped alike are refused, a strap that would join RWL and VSS is
+       refused, a wordline cut short of the right strap is refused, the
+       generated schematics are the committed ones, every bitline carries
+       18 cells, the replica wordline's vias keep the metal spacing from
+       the bitline pads) and DRC, LVS, extraction and LEF of
+       ``array16x16``, ``array_column``, ``tile_minl``, ``tile_ratio`` and
+       ``dummy_row`` in ``signoff run``.
+   * - Replica bitline load
+     - A load off by a load column or a bitline, or sized against the
+       wrong capacitance.
+     - Row ``replica_load`` (0.9 to 1.2 at tt, ss and ff) of bench
+       ``array_caps``, whose figures ``tests/test_array_caps.py`` holds to an
+       AC run of the capacitors alone, to a hand sum of the drain junctions
+       and to the pair's coupling counted twice.
+   * - Bench column
+     - A read current that includes the leakage, a leakage off by a count
+       of cells, cells that lose their data unseen.
+     - ``tests/test_column.py``: at tt, ss and ff the nominal column against
+       the bench cell (read within 1 %, leakage within 10 % of 17 cells),
+       and runs whose cells do not hold, without a netlist or without the
+       accessed cell fail.
+   * - Stand-ins for the lone rival cells and straps
+     - An own DRC or LVS runner that misreads a tool.
+     - The own tile and strap checks are gone. ``tile_minl`` and
+       ``tile_ratio`` are cells of the library, so signoff's own DRC, LVS
+       and extraction judge the rival cells and straps in context, and the
+       'tool:' rows of ``signoff/pending`` name them.
+   * - Guard ring of the array
+     - A ring left out or opened unseen.
+     - The guard-ring check on ``array16x16`` and ``array_column`` in
+       ``make test``, and the fault ``guard_ring_removed``, which only that
+       check catches.
+
+Review of the array floorplan
+-----------------------------
+
+The array's floorplan (the load columns, the second cut strap, RWL on metal
+2 between RBL and RBLB, the wordlines leaving on the right) was given to one
+reviewer with the plan and the issue, before the array was signed off. Its
+findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The replica load was sized against a bitline's own capacitance,
+       while the sense amplifier reads BL - BLB with BLB floating, which sees
+       the bitline's capacitance to ground and twice the pair's coupling.
+       With two load columns RBL was 0.98 of 4 bitlines but 0.79 of 4
+       differential bitlines, and the 4 sigma weak cell's difference at ss
+       fell from 52.5 to 42.5 mV in the reviewer's schematic-level runs.
+     - high
+     - A third load column, and the row measured against the differential
+       capacitance (BL7 against BLB7 in antiphase).
+     - Row ``replica_load``, 1.05 at tt in the run of the array's landing,
+       with bounds 0.9 to 1.2 that catch a load column more or fewer and a
+       bitline more. The read margin row with the replica's own mismatch
+       follows with the column periphery part.
+   * - 2
+     - At ss and -40 C the replica bitline reached its detector about
+       117 ns after the wordline rose, longer than the 100 ns write window
+       that the plan named as the block's least clock high time.
+     - medium
+     - The datasheet's fixed least clock high time covers the ss read with
+       a slow replica column, as the plan's second review already asks.
+     - Own row ``clock_high_slack_ss`` (block part), in
+       ``signoff/pending``.
+   * - 3
+     - RWL drives 8 access gates and about 13 um of metal 2, a wordline 32
+       gates and about 37 um of metal 1, and RWL leaves at the bottom left
+       while the wordline drivers will stand on the right. With equal
+       drivers the replica starts early: 4 to 14 % less signal at sense
+       enable in the reviewer's runs.
+     - medium
+     - For the row periphery part: drive RWL from a copy of the wordline
+       driver on VWL, loaded to a wordline's capacitance.
+     - A read of the array with the drawn drivers, within 3 % of the signal
+       with ideal wordline steps (row periphery part).
+
+The reviewer also found that the sum of four log-normal read currents
+follows their mean rather than the median, so the replica fires about 5 %
+early at ss and on time at ff; the load of 1.05 times 4 differential
+bitlines takes up part of that. It found the strap plan, the wordline runs,
+the new spacings of the replica wordline's vias, the load join and the
+wordline exits, the ring's clearances, the replica cell's read current
+(32.5 against 32.2 nA at ss), the leakage on RBL (0.06 % of the read at ff)
+and both new planted faults sound. It did not check the schematic's pin
+offsets against the bitcell symbol, Magic's handling of contacts painted
+over subcells, or the coupling between neighbouring columns.

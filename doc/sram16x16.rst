@@ -6,10 +6,10 @@ and reads its data at 0.6 V. A cycle starts on the rising edge of CLK. While
 CLK is low, every bitline pair is precharged to VDD. There is no column
 multiplexer, so a write drives every column of the selected row.
 
-Only the bitcell and its strap cells are built so far. The parts after the
-bitcell are described as they will be built, so that you can see the rules
-each part must keep. Their rows stand in ``signoff/pending`` until they
-exist.
+The bitcell, its strap cells, the primitives and the array are built so
+far. The parts after the array are described as they will be built, so that
+you can see the rules each part must keep. Their rows stand in
+``signoff/pending`` until they exist.
 
 Ports
 -----
@@ -106,6 +106,47 @@ storage node, the worse node of each sample. The write boost is the rise of
 WL above VDD that the cell needs to be written within the 100 ns write window
 and to keep the data after WL falls. A negative figure means that the cell
 is written with WL below VDD.
+
+Array
+-----
+
+The core is ``array16x16``, 47.250 um wide and 45.560 um high with its guard
+ring (2152.7 um2). Its 18 rows of 2.395 um are a dummy row, core rows 0 to
+15 and a dummy row. Each row holds, from left to right, a strap column,
+three load columns, a cut strap, the replica column, a cut strap, columns 0
+to 7, a strap column, columns 8 to 15 and a strap column. The cut straps
+carry no wordline, so RWL reaches only the replica column, and the array's
+wordlines only columns 0 to 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Where it leaves the array
+     - Use
+   * - WL0 to WL15
+     - right side, metal 2
+     - wordlines of the core rows
+   * - RWL
+     - bottom, metal 2
+     - replica wordline; turns on the replica cells of rows 0 to 3
+   * - BL0 to BL15, BLB0 to BLB15
+     - bottom, metal 2
+     - bitline pairs, 18 cells each
+   * - RBL, RBLB
+     - bottom, metal 2
+     - replica bitline, loaded by the three load columns, and its pair
+   * - VDD, VSS
+     - bottom, metal 2 of every strap column
+     - supplies; the P+ guard ring is tied to VSS
+
+The replica bitline carries 1.05 times the differential capacitance of 4
+bitline pairs at tt (row ``replica_load``, at least 0.9 and at most 1.2), so
+the four replica cells, each holding 0 with its own pull-down, take it down
+at the speed of a median cell's pair. The wiring of an inner bitline is
+9.15 fF, its whole capacitance with its devices 12.75 fF, and 15.72 fF
+against its pair in antiphase. The figures are from the sign-off run of the
+array's landing (``doc/runs/signoff-2026-12-25-array.md``).
 
 Input latches
 -------------

@@ -22,8 +22,9 @@ ABOVE = "above"
 # column's own coupling between BL and BLB counts twice in that difference.
 # The load is three columns of the bitcell drawing, each with BL and BLB
 # joined to RBL, which drops their own coupling. With k = 4, the least that
-# the architecture allows, RBL weighs 1.09 times 4 differential bitlines at
-# tt, ss and ff (bench array_caps), two load columns would give 0.80.
+# the architecture allows, RBL weighs 1.05 times 4 differential bitlines
+# (1.048 to 1.061 over tt, ss and ff, bench array_caps); two load columns
+# gave 0.80.
 ACTIVE = 4
 LOADS = 3
 

@@ -14,7 +14,11 @@ from sustainbitcells import runs  # noqa: E402
 RUN = ROOT / "build" / "signoff" / "sram16x16"
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: keep_run.py [NAME], which writes doc/runs/signoff-DATE-NAME.md", file=sys.stderr)
+        return 2
     report = RUN / "report.json"
     table = RUN / "spec" / "table.md"
     for path in (report, table):
@@ -36,7 +40,7 @@ def main():
              table.read_text().strip(), "", "Goals and figures of the same run:", "",
              "| Figure | Value |", "|---|---|"]
     lines += [f"| {name} | {value:.5g} |" for name, value in sorted(data["figures"].items())]
-    target = ROOT / "doc" / "runs" / f"signoff-{today}.md"
+    target = ROOT / "doc" / "runs" / (f"signoff-{today}-{argv[0]}.md" if argv else f"signoff-{today}.md")
     target.write_text("\n".join(lines) + "\n")
     print(f"keep_run: wrote {target.relative_to(ROOT)}")
     return 0

@@ -11,8 +11,11 @@ by a sweep over corners and mismatch, and measured after extraction against
 every bitcell row of the specification. The other primitives of the library
 are built and signed off too: the dummy edge row, the guard ring and the
 matched pair of the sense amplifier, with the project's guard-ring check.
-The array, its periphery and the block are not built yet. Every row that is
-not met or not built yet stands in `signoff/pending`.
+The core of the block, `array16x16`, is drawn by the library's array
+generator with its replica and load columns, strap columns, dummy rows and
+guard ring, and signed off with a one-column array for the column bench.
+The periphery and the block are not built yet. Every row that is not met or
+not built yet stands in `signoff/pending`.
 
 ## Setup
 
@@ -22,8 +25,10 @@ On a machine with the tools below, two commands build and check everything:
     make test     # unit tests, the sign-off, and the open items
 
 `make` writes the xschem netlists and the Magic layouts under `build/` and
-runs `signoff run signoff/sram16x16.toml`. `make test` runs pytest, then the
-same sign-off, and prints `signoff/pending`. `.ci/run` installs the Debian
+runs `signoff run signoff/sram16x16.toml`. `make test` writes the flat
+extractions that the bench tests simulate (`signoff extract`), runs pytest
+and the guard-ring check of matched_pair, array_column and array16x16, then
+the same sign-off, and prints `signoff/pending`. `.ci/run` installs the Debian
 package `patch` where it is missing and the Python packages, and runs
 `make test`.
 
@@ -54,16 +59,27 @@ Two more targets run outside CI. They need matplotlib
 | primitive | content | width x height (um) | area (um2) |
 |---|---|---|---|
 | tapstrap_cut | tapstrap without the wordline feedthrough | 1.040 x 2.395 | |
-| dummy_row | 17 bitcells and 4 strap cells | 37.820 x 2.395 | 117.62 |
+| dummy_row | one row of the block's columns: 20 bitcells and 5 strap cells, with the load columns' join above | 44.800 x 3.195 | 157.92 |
 | matched_pair | two nfet_01v8_lvt of 2 fingers each, W / L = 1.92 / 0.84 um a finger, in their guard ring | 3.960 x 8.360 | 33.106 |
 | guard ring of matched_pair | P+ ring 0.30 um wide, 46 contacts at 0.50 um pitch | 3.710 x 8.110 of tap, 3.960 x 8.360 with its implant | |
 
+| array | content | width x height (um) | area (um2) |
+|---|---|---|---|
+| array16x16 | 16 by 16 bitcells, the replica column, 3 load columns, 5 strap columns, a dummy row below and above, P+ guard ring | 47.250 x 45.560 | 2152.7 |
+| array_column | 16 by 1 bitcells, 2 strap columns, a dummy row below and above, P+ guard ring | 6.510 x 45.560 | 296.6 |
+| tile_minl | 3 by 8 bitcell_minl between two tapstrap_minl columns | 16.800 x 7.155 | 132.22 |
+| tile_ratio | 3 by 8 bitcell_ratio between two tapstrap_ratio columns | 16.800 x 7.170 | 132.47 |
+| guard ring of array16x16 | P+ ring 0.30 um wide, 370 contacts at 0.50 um pitch, 0.80 um from the array | 47.000 x 45.310 of tap, 47.250 x 45.560 with its implant | |
+
 Every bitcell width is 0.42 um. bitcell is the uniform upsize dL = 0.07 um and
 bitcell_ratio the access upsize dLa = 0.055 um that the sizing sweep chose
-(see Sizing below). The areas are the `area_um2` figures of the sign-off run
-of 2026-12-25 (`doc/runs/signoff-2026-12-25.md`), and the ring's boxes are
-those that `python3 -m sustainbitcells.ringcheck` printed for matched_pair in
-the same landing. The bitcell areas equal the
+(see Sizing below). The areas of the bitcells, straps and matched_pair are
+the `area_um2` figures of the sign-off run of 2026-12-25
+(`doc/runs/signoff-2026-12-25.md`), and the ring's boxes are those that
+`python3 -m sustainbitcells.ringcheck` printed for matched_pair in the same
+landing. The areas of dummy_row and the arrays are those of the sign-off
+run of the array's landing (`doc/runs/signoff-2026-12-25-array.md`), with
+the ring of array16x16 as the ring check printed it in `make test`. The bitcell areas equal the
 generator's `sustainbitcells.bitcell.footprint`, which `tests/test_area.py`
 holds to the drawn LEF and GDS. The area ratio bitcell / bitcell_minl is
 1.0806, within the specification's 1.10.
@@ -74,36 +90,30 @@ contacts on the bottom edge, the VDD rail on the top edge and the VSS
 contacts on the side edges. A strap cell holds a P+ tap to VSS on its bottom
 edge and an N+ tap to VDD on its top edge, each shared with the mirrored
 row, and two metal 2 straps that join the VSS and VDD rails. tapstrap_cut is
-tapstrap without the wordline feedthrough on metal 1, for the strap column
-between the replica column and column 0, so that no array wordline reaches
-a replica cell. It is not a library cell of its own and is judged inside
-dummy_row.
+tapstrap without the wordline feedthrough on metal 1, for the strap columns
+on both sides of the replica column, so that no array wordline reaches a
+replica cell and the replica wordline reaches no load cell. It is not a
+library cell of its own and is judged inside dummy_row and array16x16.
 
 ## Primitives
 
 ### Dummy edge row
 
-`sustainbitcells.dummyrow.DummyRow` draws a row of bitcells of any variant
-with the strap cells at the positions of the array's strap columns
-(`sustainbitcells.rowplan`). The variant, the number of columns and the
-strap positions are parameters, and a row with a replica column must carry
-the cut strap between the replica column and column 0. The cell `dummy_row`
-is the block's: the replica column and columns 0 to 15, with straps at both
-ends, between the replica column and column 0, and between columns 7 and 8.
-Bitcells alternate in X within each run between straps, as they will in the
-array.
-
-The bitcells are the library's own drawing placed as subcells. The row adds
-metal at its own level only: an mcon that joins Q to the VSS rail at the
-pull-down contact, a metal 1 stub that joins the QB bus to the VDD rail,
-and a metal 1 bar in each strap that joins the wordline to the VSS rail.
-The bitlines run through the row on metal 2 and are never tied to a rail.
-The row is drawn with its bitline contacts on the bottom edge, so the array
-places it as drawn above its top core row and flipped in Y below row 0, and
-each dummy shares the bitline contacts of the core row it abuts.
-`xschem/dummy_row.sch` is written by `sustainbitcells/dummyrow.py` from the
+The dummy edge row is a row of the array generator (see Array below): the
+cell `dummy_row` is one row of the block's columns, drawn as the array
+draws the row above its top core row. Its bitcells are the library's own
+drawing placed as subcells. The row adds metal at its own level only: an
+mcon that joins Q to the VSS rail at the pull-down contact, a metal 1 stub
+that joins the QB bus to the VDD rail, a metal 1 bar in each strap that
+joins the wordline to the VSS rail, and one inside the replica cell, which
+stands between two cut straps. The bitlines run through the row on metal 2
+and are never tied to a rail; those of the three load columns join the
+replica bitline above the row, as in the array. The array places the row as
+drawn above its top core row and flipped in Y below row 0, so that each
+dummy shares the bitline contacts of the core row it abuts.
+`xschem/dummy_row.sch` is written by `sustainbitcells/array.py` from the
 bitcell symbol with the same ties, and signoff's LVS matches the extracted
-row to it with every bitline on its own port (102 devices, 36 ports).
+row to it with every bitline on its own port.
 
 Each bitline of the block carries 18 cells: the 16 of the core and the two
 dummies. A read therefore sees 17 unaccessed cells. The dummies hold Q at
@@ -131,7 +141,8 @@ project's guard-ring check, written with KLayout's Python module. It takes
 the P+ tap (tap and psdm, outside n-well) of the flattened cell, and passes
 only if one of its polygons is a closed ring whose hole holds every diff and
 poly shape and every other P+ tap, and every point of that ring lies within
-half a pitch of a contact. It prints "guard ring" and exits 1 when the ring
+half a pitch of a contact. It prints "guard ring" (words that a pass never
+prints) and exits 1 when the ring
 is missing, broken, leaves content outside or has a stretch of more than one
 pitch without contacts, and exits 2 on a file it cannot read. `make test`
 runs it on `build/gds/matched_pair.gds`. `tests/test_ringcheck.py` draws its
@@ -201,28 +212,166 @@ mean of 0.55 mV is within one standard error (0.66 mV) of zero. The row
 3.96 um, two bitcell widths, and `tests/test_pair.py` holds that limit to the
 bitcell generator's width so that it follows the sizing.
 
+## Array
+
+### The generator
+
+`sustainbitcells.array.Array` draws R rows by C columns of a bitcell
+variant between strap columns, mirrored in both axes, with a dummy row
+below and above the core where asked, a replica column with its load
+columns beside column 0 where asked, and a P+ guard ring around everything
+where asked. The strap columns stand at both sides and every 8 columns
+(`sustainbitcells.rowplan`). Bitcells alternate in X within each run
+between straps, and rows alternate in Y from core row 0, which is drawn as
+the bitcell is, so that every pair of rows shares either its bitline
+contacts or its VDD rail. The bitcells and straps are the library's own
+drawings placed as subcells; the generator adds only ties and routing at
+its own level. It writes the layout and an xschem schematic with one bitcell
+symbol a cell (`xschem/array16x16.sch`, `array_column.sch`,
+`tile_minl.sch`, `tile_ratio.sch` and `dummy_row.sch`, each written by
+`sustainbitcells/array.py` and marked so). A strap's wordline feedthrough
+joins the wordlines of the cells on both sides of it, so the generator
+follows each row's wordline through abutting cells and ordinary straps and
+refuses a drawing whose wordline would join two nets.
+
+### array16x16
+
+Each of its 18 rows holds, from left to right:
+
+    strap  L0 L1 L2  cut  R  cut  columns 0 to 7  strap  columns 8 to 15  strap
+
+- The replica column R is the bitcell drawing on its own bitlines RBL and
+  RBLB. In every core row a metal 1 stub ties QB to VDD, so Q is held at 0 by
+  the cell's own pull-down, which stays in the read path as in an array
+  cell. In rows 0 to 3 (k = 4) the wordline goes up through a via in the
+  middle of the cell to a metal 2 line, RWL, that runs down between RBL and
+  RBLB. In rows 4 to 15 and in both dummy rows a metal 1 bar in the cell ties
+  R's wordline to VSS. The cut straps on both sides of R keep the array's
+  wordlines and the load columns' wordlines off it.
+- The load columns L0 to L2 carry the replica bitline's load. Their cells
+  are tied as dummy cells (Q to VSS, QB to VDD, and WL to VSS through a bar
+  in the left strap), and both bitlines of each join RBL on metal 1 above
+  the top dummy row. See "Replica bitline" below for the count.
+- WL0 to WL15 run on metal 1 from the cut strap right of R through columns
+  0 to 15 and leave the right strap through a via to metal 2, across the
+  right arm of the ring, where they are labelled. The row periphery will
+  stand on the right.
+- BL0 to BL15, BLB0 to BLB15, RBL, RBLB, RWL and the VDD and VSS straps of
+  every strap column leave through the bottom arm of the ring on metal 2,
+  where they are labelled. The column periphery will stand below.
+- The guard ring is a P+ tap 0.30 um wide with metal 1 over it and contacts
+  at 0.50 um pitch, 0.80 um from the array on every side. Each row's VSS
+  rail runs on into its right arm.
+
+signoff's LVS matches the extracted array to its schematic, in which RWL
+and WL0 to WL15 are separate nets, every bitline has its 18 cells and the
+dummies' bitlines are the columns' own. That LVS is the test of the
+wordline cut.
+
+### Replica bitline
+
+The sense amplifier reads BL - BLB while BLB floats, so a read's signal
+sees the pair's differential capacitance: the bitline's own capacitance to
+ground and twice the coupling between BL and BLB (2.97 fF of wiring). For
+the replica bitline to fall at the speed of a median cell's pair, k cells
+must discharge k times that. Joining BL and BLB of a load column drops
+their mutual coupling, so three joined load columns (six bitlines) and the
+replica column's own BL bring RBL to about 1.05 times 4 differential
+bitlines. The drawing with two load columns, before the design review of the
+array (`doc/design_review.rst`), measured 50.06 fF of RBL at tt on the same
+bench, 0.80 of 4 differential bitlines.
+
+Bench `array_caps` (`benches/array_caps.py`) reads the wiring capacitors of
+the extracted array16x16 (`sustainbitcells.netcap`) and measures each
+net's whole capacitance with its devices by an AC analysis at 10 MHz at the
+precharged standby point, every other port held: BL7 alone, BL7 against
+BLB7 in antiphase (the differential figure), and RBL. Its row
+`replica_load` holds RBL over 4 differential bitlines within 0.9 to 1.2. In
+the sign-off run of the array's landing (`doc/runs/signoff-2026-12-25-array.md`):
+
+| corner | BL7 wiring (fF) | BL7 with devices (fF) | BL7 against BLB7 (fF) | RBL with devices (fF) | `replica_load`, 0.9 to 1.2 |
+|---|---|---|---|---|---|
+| tt, 27 C | 9.148 | 12.753 | 15.724 | 66.22 | 1.053 |
+| ss, -40 C | 9.148 | 12.944 | 15.915 | 67.54 | 1.061 |
+| ff, 125 C | 9.148 | 12.528 | 15.499 | 64.94 | 1.048 |
+
+The wiring does not move with the corner because signoff changes only the
+kit's capacitor models with `cap`, not the extracted capacitors. RBL's
+wiring (40.97 fF) set beside 4 times BL7's (36.59 fF) is 1.12; with the
+devices, 66.22 fF at tt beside 4 times 12.75 fF (51.0 fF) of single
+bitlines and 4 times 15.72 fF (62.9 fF) of differential ones. The inner bitline
+BL7 of array16x16 carries 9.148 fF of wiring and the bitline BL0 of
+array_column 9.157 fF (bench `column`'s `bl_wiring_ff`), the figure
+the column periphery of the next issue will take. `tests/test_array_caps.py`
+repeats the wiring figure by an AC run of the capacitors alone, within 2 %,
+and holds the whole figure to a hand sum of the drain junctions and
+overlaps from the kit's nfet_01v8_lvt parameters (3.5 fF of devices on BL7,
+within 5 % of the whole).
+
+### Bench column
+
+A DC current sees only the cells on its bitline, so bench `column`
+(`benches/column.py`) runs on array_column, the generator at 16 rows by 1
+column of bitcell with its dummy rows, straps and ring. One ngspice session
+a sample holds BL0 and BLB0 at VDD, with every core cell set to Q = 0 and
+gmin at 1e-18 S. At the first point WL0 is at VDD, and the current into BL0
+is the read current of row 0 and the leakage of the 17 other cells on BL0
+(15 of the core and the two dummies, all holding 0 on BL). At the second WL0
+is low and row 0 is forced to hold 1, so that its access device carries
+nothing, and the current is the 17 cells' leakage alone. `iread_col_log` is
+log10 of the difference and `ileak_col_log` log10 of the second. A run
+whose cells do not hold their data fails. Sign-off run of the array's
+landing, 40 samples at each corner (`doc/runs/signoff-2026-12-25-array.md`):
+
+| corner | `iread_col_log` mean, sigma | `ileak_col_log` mean, sigma | read current, mean | leakage of 17 cells, mean | read to leak, 4 sigma (at least 10) |
+|---|---|---|---|---|---|
+| tt, 27 C | -6.3997, 0.1014 | -11.4975, 0.0653 | 398 nA | 3.2 pA | 26950 |
+| ss, -40 C | -7.4635, 0.1608 | -14.8944, 0.0884 | 34.4 nA | 1.3 fA | 2.72e6 |
+| ff, 125 C | -5.7562, 0.0625 | -8.8335, 0.0455 | 1.75 uA | 1.47 nA | 442 |
+
+The goal `column_read_to_leak_4sigma_X` is 10 ** (mean - 4 sigma) of the
+read over 10 ** (mean + 4 sigma) of the leakage, at least 10.
+`tests/test_column.py` holds the nominal column at tt, ss and ff to the
+bench cell of the same corner: the read within 1 % of the cell's
+`iread_log`, the leakage within 10 % of 17 times its `ileak_log`. The
+column leaks 4 % less than 17 lone cells at ff, because two rows share each
+bitline contact and each cell brings half the drain junction of the lone
+cell.
+
+### Rival tiles
+
+tile_minl and tile_ratio are the generator at 3 rows by 8 columns of
+bitcell_minl and bitcell_ratio between two strap columns of their own
+height, with no replica, dummies or ring. They are cells of the library, so
+signoff's own DRC, LVS and extraction judge the rival cells and their
+straps in context. They stand in for the lone-cell items that signoff
+cannot serve (see Sign-off).
+
 ## Sign-off
 
 `signoff run signoff/sram16x16.toml` judges DRC, LVS, extraction and LEF of
-all eight cells and runs bench `cell` on the extracted bitcell over 40
+all twelve cells and runs bench `cell` on the extracted bitcell over 40
 mismatch samples (seeds 1 to 40) at each corner: tt (27 C), ss (-40 C) and
 ff (125 C) of the specification, and the project's own skewed corners sf and
 fs at -40 and 125 C (`signoff/skewed.toml`, written by
 `signoff/skewed_rows.py`), all at 0.6 V. Bench `pair` runs on the
-extracted matched_pair over 40 samples at tt, ss and ff (rows in
-`signoff/pair.toml`). It also plants the fault `access_l_min` (see Planted
+extracted matched_pair and bench `column` on the extracted array_column,
+each over 40 samples at tt, ss and ff (rows in `signoff/pair.toml` and
+`signoff/column.toml`), and bench `array_caps` on the extracted array16x16
+at each corner, nominal (`signoff/array.toml`). It also plants the faults
+`access_l_min`, `replica_length` and `guard_ring_removed` (see Planted
 faults).
 
-Two checks of signoff can't serve this library, and own checks stand in for
-them:
+Two checks of signoff can't serve this library. Cells that signoff itself
+judges stand in for them:
 
-| item | what signoff does | own check that stands in |
+| item | what signoff does | what stands in |
 |---|---|---|
-| DRC of bitcell_minl and bitcell_ratio | one tap cell serves the whole library, so cells of another height are judged without taps | `python3 -m sustainbitcells.tile`: Magic's full rules and the kit's KLayout deck on a tile of 3 rows of 8 alternately mirrored bitcell columns between strap columns, for every variant |
-| LVS of the strap cells | refuses a schematic that holds no device | `python3 -m sustainbitcells.strapcheck`: Magic's extraction of each strap holds no device and keeps VDD, VSS and WL apart |
+| DRC of bitcell_minl and bitcell_ratio | one tap cell serves the whole library, so cells of another height are judged without taps | DRC of tile_minl and tile_ratio in the same `signoff run`: Magic's full rules and the kit's KLayout deck on 3 mirrored rows of 8 columns of each rival cell between its strap columns |
+| LVS of the strap cells | refuses a schematic that holds no device | LVS of tile_minl and tile_ratio (tapstrap_minl, tapstrap_ratio) and of array_column and array16x16 (tapstrap, and tapstrap_cut in array16x16), which join every strap's taps, rails and wordline feedthrough to the cells around it |
 
-Both stand-ins run in `make test` through pytest, and their rows stand in
-`signoff/pending` with the reason.
+Their rows stand in `signoff/pending` with the reason. The project keeps no
+DRC or LVS runner of its own.
 
 ## Bench cell
 
@@ -328,34 +477,69 @@ The shorter access device of nfet_01v8_lvt is the weaker one (reverse
 short-channel effect, see the device study), so it raises the read SNM. On
 the schematic the faulted cell kept every other row within its limit and
 moved only the goal `write_boost_4sigma_ss` (to 99.4 mV), which a fault
-cannot be aimed at. The faults of the replica column and the guard ring come
-with the array.
+cannot be aimed at.
+
+| fault | patch | aimed at | result |
+|---|---|---|---|
+| `replica_length` | `tests/faults/replica_length.patch` draws array16x16's four active replica cells with a cell whose access devices are 0.02 um longer (0.24 um), inside the bitcell's own frame, in the layout only; the build redraws that cell and array16x16 | `lvs:array16x16` | caught (see below) |
+| `guard_ring_removed` | `tests/faults/guard_ring_removed.patch` draws array16x16 without its guard ring; the build redraws array16x16 | the guard-ring check, which must print "guard ring" | caught |
+
+The bitcell generator grows the cell with its access length, so the patch
+draws the longer devices within the frame of the array's own cell. The
+access gate may grow by up to 0.025 um there before it meets the poly pad's
+edge, and 0.02 um is 9 % of the length, far past LVS's 1 %. The patch
+lengthens the active replica cells only. Lengthened, the inactive and dummy
+replica cells' access devices part from their parallel twins in the load
+columns and dummy rows, which LVS would report as a count of devices rather
+than as a length. A run of the patched copy on the array's landing
+(`signoff run` of a configuration that lists array16x16 alone, `--only
+drc,lvs`) gave:
+
+    FAIL  lvs          0 of 1 items passed, 17 s
+            fail array16x16: xr0_r/XPG1 is nfet_01v8_lvt W=0.42 L=0.22 in the schematic and W=0.42 L=0.24 in the layout; xr0_r/XPG2 is nfet_01v8_lvt W=1.68 L=0.22 in the schematic and W=1.68 L=0.24 in the layout; xr1_r/XPG1 is nfet_01v8_lvt W=0.42 L=0.22 in the schematic and W=0.42 L=0.24 in the layout; ...
+    PASS  drc          1 of 1 items passed, 43 s
+
+XPG2 is the four active cells' QB-side access devices, which LVS merges as
+one of W = 1.68 um. With the ring removed, the same run of the patched copy
+passed DRC, LVS, extraction and LEF of array16x16, since the straps still
+tie the substrate and the ring holds no device, so only the guard-ring
+check catches it; it printed `FAIL: guard ring missing or broken: no closed
+P+ tap ring in cell array16x16` and exited 1. A passing ring check never
+prints the words "guard ring", so the fault's `says` cannot match a clean
+run.
 
 ## CI wall times
 
-Measured on a clean clone of commit 0cd2b76 with an empty HOME, on this
-machine with `.ci/run` held to two cores by `taskset -c 0,1`:
+Measured on a clean clone of commit 91a7113 with an empty HOME, on this
+machine with `.ci/run` held to two cores by `taskset -c 0,1`, while another
+sign-off run used the other six cores for its first 20 minutes. The times of
+single benches are the spans of their run folders.
 
 | step | wall time |
 |---|---|
-| install Debian and Python packages, check tools | 7 s |
-| `make netlists layouts` | under 10 s |
-| pytest, with the tile and strap checks and the bench comparisons | 102 s |
-| guard-ring check of matched_pair | under 1 s |
-| `signoff run`: DRC, LVS, extraction and LEF of eight cells | 17 s |
-| `signoff run`: bench cell, 280 runs at seven corners, and bench pair, 120 runs at three | 863 s |
-| `signoff run`: the fault access_l_min, 40 runs at ff | 150 s |
-| whole `.ci/run` | 1129 s (18.8 minutes) |
+| install Debian and Python packages, check tools | 16 s |
+| `make netlists layouts` | 17 s |
+| `make extracted`: `signoff extract` of bitcell, array_column and array16x16 | 24 s |
+| pytest, with the bench comparisons | 218 s |
+| guard-ring check of matched_pair, array_column and array16x16 | under 1 s each |
+| `signoff run`: DRC, LVS, extraction and LEF of twelve cells, the four groups side by side | 39 s |
+| `signoff run`: bench cell, 280 runs at seven corners | 1289 s |
+| `signoff run`: bench pair, 120 runs at three corners | 46 s |
+| `signoff run`: bench column, 121 runs (40 samples at three corners and a nominal run) | 145 s |
+| `signoff run`: bench array_caps, 3 nominal runs | 53 s |
+| `signoff run`: faults access_l_min (40 runs at ff, 313 s), replica_length (19 s) and guard_ring_removed (4 s), side by side | 314 s |
+| whole `.ci/run` | 2142 s (35.7 minutes) |
 
-Bench pair takes about a minute of that. On the same two cores, 40 of its
-samples at ss took 28 s through `signoff sim`, extraction included. Bench
-cell costs about 8 s of one core a sample, most of it in the twenty N-curves
-of each noise-lobe bisection.
+The array adds about 6 minutes: the extraction step, about 90 s of its
+tests (`tests/test_array_caps.py` and `tests/test_column.py` each run
+ngspice on the extracted arrays), about 20 s of drawn checks, the column
+bench, the capacitance bench and the two faults. Bench cell, whose design
+did not change, took 1289 s against 863 s with bench pair in the landing of
+commit 0cd2b76 on the same two cores, which is the host's load.
 
 ## Not built yet
 
-The array with its replica column, dummy rows and guard ring, its
-periphery, and the block with its pattern bench are not built yet. Their
-rows and the two faults that come with the array stand in `signoff/pending`,
-and `doc/sram16x16.rst` describes the block as it will be built. The
-primitives are the parts the array is assembled from.
+The column periphery, the row periphery with the boost, the replica timing
+and the block with its pattern bench are not built yet. Their rows stand in
+`signoff/pending`, and `doc/sram16x16.rst` describes the block as it will be
+built. The array and the primitives are the parts it is assembled from.
