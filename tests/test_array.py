@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from sustainbitcells import array, bitcell, build, rowplan, schematic, sizing, tapstrap
-from sustainbitcells.array import ABOVE, BELOW, Array, ArrayError
+from sustainbitcells.array import Array, ArrayError
 from sustainbitcells.tech import M1_SPACING, M2_SPACING
 
 SIZES = sizing.load()
