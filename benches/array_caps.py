@@ -2,7 +2,6 @@
 # Array bitline capacitance bench
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sustainbitcells import array, netcap  # noqa: E402
-from sustainbitcells.ngspice import NgspiceError, Session  # noqa: E402
+from sustainbitcells.bench import BenchError, print_figures, setup, start_session  # noqa: E402
+from sustainbitcells.ngspice import NgspiceError  # noqa: E402
 
 CELL = "array16x16"
 INNER = "BL7"
@@ -201,18 +201,10 @@ def measure(session, net, opposite=None):
 
 def main():
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        fail(f"environment variable {error.args[0]} is not set")
-    except ValueError:
-        fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path} is missing")
+        given = setup()
+    except BenchError as error:
+        fail(str(error))
+    corner, vdd, folder, header, netlist = given.corner, given.vdd, given.folder, given.header, given.netlist
     progress(f"{CELL} at {corner}, VDD {vdd:g} V")
 
     # read the wiring capacitance of the extraction
@@ -229,10 +221,7 @@ def main():
 
     session = None
     try:
-        os.environ["OMP_NUM_THREADS"] = "1"
-        session = Session(folder / "array_caps.log")
-        for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-            session.command(setting)
+        session = start_session(folder / "array_caps.log")
         session.command(f"source {deck_path.resolve()}")
 
         # find the standby point and check that every cell holds its 0
@@ -266,11 +255,10 @@ def main():
     figures = {"bl_wiring_ff": wiring[INNER] * 1e15, "rbl_wiring_ff": wiring[REPLICA] * 1e15,
                "bl_cap_ff": total[INNER] * 1e15, "bl_diff_cap_ff": differential * 1e15,
                "rbl_cap_ff": total[REPLICA] * 1e15, "replica_load": load}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            fail(f"{name} is {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    try:
+        print_figures(figures)
+    except BenchError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

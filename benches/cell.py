@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -17,7 +16,8 @@ from sustainbitcells.analysis import cellfigures, ncurve  # noqa: E402
 from sustainbitcells.analysis.curves import CurveError  # noqa: E402
 from sustainbitcells.analysis.search import SearchError, least_integer  # noqa: E402
 from sustainbitcells.analysis.snm import butterfly_snm  # noqa: E402
-from sustainbitcells.ngspice import NgspiceError, Session  # noqa: E402
+from sustainbitcells.bench import BenchError, setup, start_session  # noqa: E402
+from sustainbitcells.ngspice import NgspiceError  # noqa: E402
 
 STEP = 1e-3
 
@@ -260,21 +260,11 @@ def main():
                         help="leave out the N-curve SNM and snm_gap_mv (for the sizing sweep)")
     args = parser.parse_args()
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        seed = os.environ.get("SIGNOFF_SEED", "")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        fail(f"environment variable {error.args[0]} is not set")
-    except ValueError:
-        fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path} is missing")
-    sample = f"sample {seed}" if seed else "nominal"
-    progress(f"{args.cell} at {corner} {sample}, VDD {vdd:g} V")
+        given = setup()
+    except BenchError as error:
+        fail(str(error))
+    corner, vdd, folder, header, netlist = given.corner, given.vdd, given.folder, given.header, given.netlist
+    progress(f"{args.cell} at {corner} {given.sample}, VDD {vdd:g} V")
 
     # split the inverter inputs of a copy of the netlist
     try:
@@ -288,10 +278,7 @@ def main():
 
     session = None
     try:
-        os.environ["OMP_NUM_THREADS"] = "1"
-        session = Session(folder / "cell.log")
-        for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-            session.command(setting)
+        session = start_session(folder / "cell.log")
         session.command(f"source {deck_path.resolve()}")
         bench = Bench(session, vdd, folder)
 

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from sustainbitcells import netcap  # noqa: E402
 from sustainbitcells.analysis import cellfigures  # noqa: E402
-from sustainbitcells.ngspice import NgspiceError, Session  # noqa: E402
+from sustainbitcells.bench import BenchError, print_figures, setup, start_session  # noqa: E402
+from sustainbitcells.ngspice import NgspiceError  # noqa: E402
+from sustainbitcells.splitcell import logical_lines  # noqa: E402
 
 CELL = "array_column"
 ROWS = 16
@@ -50,18 +51,6 @@ def storage_nets(rows=ROWS):
     return [net for row in range(rows) for net in (f"q{row}_0", f"qb{row}_0")]
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise ColumnError("the netlist begins with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def with_storage_ports(text, cell=CELL, ports=PORTS, nets=None):
     """Return the netlist with the storage nets of every core cell added to the cell's ports.
 
@@ -69,7 +58,7 @@ def with_storage_ports(text, cell=CELL, ports=PORTS, nets=None):
     order, so a sample draws the same mismatch as the unchanged netlist.
     """
     nets = storage_nets() if nets is None else list(nets)
-    lines = logical_lines(text)
+    lines = logical_lines(text, ColumnError)
     starts = [index for index, line in enumerate(lines)
               if line.lower().startswith(".subckt ") and len(line.split()) > 1
               and line.split()[1].lower() == cell.lower()]
@@ -207,20 +196,11 @@ def main():
     if not args.gmin > 0:
         fail(f"gmin {args.gmin} S is not positive")
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        seed = os.environ.get("SIGNOFF_SEED", "")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        fail(f"environment variable {error.args[0]} is not set")
-    except ValueError:
-        fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path} is missing")
-    progress(f"{CELL} at {corner} {f'sample {seed}' if seed else 'nominal'}, VDD {vdd:g} V")
+        given = setup()
+    except BenchError as error:
+        fail(str(error))
+    corner, vdd, folder, header, netlist = given.corner, given.vdd, given.folder, given.header, given.netlist
+    progress(f"{CELL} at {corner} {given.sample}, VDD {vdd:g} V")
 
     # read the bitline wiring and expose the storage nets
     text = netlist.read_text()
@@ -236,10 +216,7 @@ def main():
 
     session = None
     try:
-        os.environ["OMP_NUM_THREADS"] = "1"
-        session = Session(folder / "column.log")
-        for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-            session.command(setting)
+        session = start_session(folder / "column.log")
         session.command(f"source {deck_path.resolve()}")
         bench = Bench(session, vdd)
 
@@ -258,11 +235,10 @@ def main():
     # print only once every figure is known
     progress(f"read current {read:.4e} A, leakage of the other {ROWS - 1 + DUMMIES} cells {leakage:.4e} A, "
              f"ratio {read / leakage:.4g}, BL wiring {wiring * 1e15:.4f} fF")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            fail(f"{name} is {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    try:
+        print_figures(figures)
+    except BenchError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

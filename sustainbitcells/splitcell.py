@@ -11,12 +11,13 @@ class SplitError(ValueError):
     pass
 
 
-def _logical_lines(text):
+def logical_lines(text, error=SplitError):
+    """Return a netlist's lines with each continuation line appended to the line above, comments kept."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+"):
             if not lines:
-                raise SplitError("netlist starts with a continuation line")
+                raise error("netlist starts with a continuation line")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line.rstrip())
@@ -32,7 +33,7 @@ def split(text, cell):
     """
     if not isinstance(text, str):
         raise SplitError(f"netlist must be text, not {type(text).__name__}")
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     starts = [index for index, line in enumerate(lines)
               if line.lower().startswith(".subckt ") and line.split()[1].lower() == cell.lower()]
     if len(starts) != 1:
