@@ -338,7 +338,6 @@ class Array:
 
     def draw_wordlines(self, layout, row, labels):
         cell = self.frame
-        middle = WORDLINE_M1 + M1_TRACK / 2
         for net, run in self.wordline_runs(row):
             slots = [self.slots[index] for index in run]
             straps = [slot for slot in slots if slot.kind == rowplan.STRAP]
@@ -442,7 +441,7 @@ class Array:
             elif self.ring:
                 # both supply straps of every strap column
                 centre = self.origin[0] + slot.x + slot.width / 2
-                offset = rule.M2_SPACING / 2 + rule.VIA1 / 2
+                offset = tapstrap.SUPPLY_OFFSET
                 for net, x in (("VSS", centre - offset), ("VDD", centre + offset)):
                     layout.rect("m2", x - rule.VIA1 / 2, 0, x + rule.VIA1 / 2, bottom + 0.01)
                     labels.setdefault(net, ("m2", (x - stripe, 0.05, x + stripe, 0.15)))

@@ -8,6 +8,9 @@ from .sizing import Sizes
 TAP_HALF_NARROW = HALF_CONTACT + rule.DIFF_ENCLOSE_CONTACT
 TAP_HALF_LONG = HALF_CONTACT + rule.TAP_ENCLOSE_CONTACT_END
 
+# the metal 2 supply straps stand this far either side of the strap's centre, VSS left and VDD right
+SUPPLY_OFFSET = rule.M2_SPACING / 2 + VIA_HALF
+
 
 def width():
     """Width that keeps the taps clear of the bitcell diffusion that reaches across the edge."""
@@ -54,7 +57,7 @@ def draw(name: str, sizes: Sizes, wordline=True) -> Layout:
     layout.rect("m1", 0, top - M1_TRACK / 2, span, top + M1_TRACK / 2)
 
     # straps on metal 2, each dropped to its rail
-    offset = rule.M2_SPACING / 2 + VIA_HALF
+    offset = SUPPLY_OFFSET
     pad = rule.VIA1 + 2 * rule.VIA1_ENCLOSE_END
     for x, y in ((centre - offset, n_mid), (centre + offset, top)):
         layout.centred("m1", x, y, pad, rule.VIA1)
