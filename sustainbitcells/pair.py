@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import bitcell, magic, sizing
 from . import tech as rule
-from .guardring import DEFAULT_PITCH, DEFAULT_WIDTH, GuardRing
+from .guardring import DEFAULT_PITCH, DEFAULT_WIDTH, GuardRing, spread
 from .layout import Layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +55,10 @@ PAD_HALF = HALF_CONTACT + rule.POLY_ENCLOSE_CONTACT
 M1_STRAP = rule.MCON + 2 * rule.M1_ENCLOSE_MCON
 M1_END = HALF_CONTACT + rule.M1_ENCLOSE_MCON_END
 TAP_WIDTH = rule.CONTACT + 2 * rule.TAP_ENCLOSE_CONTACT
-STRAP_ORDER = ("S", "DB", "DA")
+# DA and DB take the outer tracks, each beside the bus of its own gate, so
+# that the two drains see mirror images of the same wiring.
+STRAP_ORDER = ("DA", "S", "DB")
+ISLANDS = ("DABD", "DBAD")
 
 
 def column_slice(pitches=SLICE_PITCHES):
@@ -63,21 +66,35 @@ def column_slice(pitches=SLICE_PITCHES):
     return round(pitches * bitcell.footprint(sizing.load()["bitcell"])[0], 3)
 
 
-def finger_order(fingers):
-    """Return the common-centroid finger sequence, a dummy at each end."""
+def finger_islands(fingers):
+    """Return the diffusion islands, one finger of A and one of B between two dummies in each."""
     if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
         raise PairError(f"{fingers} fingers per device: a common centroid needs an even count of at least 2")
-    return ["D"] + list("ABBA" * (fingers // 2)) + ["D"]
+    return [list(ISLANDS[index % 2]) for index in range(fingers)]
 
 
-def strip_nets(order):
-    """Return the net of every diffusion strip, from the outer strip of the first finger to the last."""
-    active = [finger for finger in order if finger != "D"]
+def finger_order(fingers):
+    """Return the finger sequence of every island in turn."""
+    return [finger for island in finger_islands(fingers) for finger in island]
+
+
+def strip_nets(island):
+    """Return the net of every diffusion strip of one island, from its first end strip to its last.
+
+    A strip between A and B is the source, and any other strip is the drain
+    of the nearest finger of A or B, so a dummy has that drain on both sides.
+    """
+    active = [(index, finger) for index, finger in enumerate(island) if finger != "D"]
     nets = []
-    for left, right in zip(active, active[1:]):
-        nets.append("S" if left != right else "D" + left)
-    inner = ["D" + active[0]] + nets + ["D" + active[-1]]
-    return [inner[0]] + inner + [inner[-1]]
+    for place in range(len(island) + 1):
+        left = island[place - 1] if place > 0 else "D"
+        right = island[place] if place < len(island) else "D"
+        if "D" not in (left, right) and left != right:
+            nets.append("S")
+        else:
+            nearest = min(active, key=lambda item: abs(item[0] + 0.5 - place))
+            nets.append("D" + nearest[1])
+    return nets
 
 
 def centroids(order):
@@ -145,9 +162,10 @@ def pelgrom_sigma_mv(model, width, length, fingers, folder=None):
 # layout
 
 class MatchedPair:
-    """Two devices of one kind in common-centroid fingers with end dummies, inside a P+ guard ring.
+    """Two devices of one kind in common-centroid diffusion islands, inside a P+ guard ring.
 
     width is the width of one finger, and each device has fingers of them.
+    Every island holds one finger of A and one of B between two dummies.
     """
 
     def __init__(self, device="nfet", width=WIDTH, length=LENGTH, fingers=FINGERS, slice_width=None,
@@ -163,17 +181,32 @@ class MatchedPair:
             raise PairError(f"W = {width} um is below the {rule.LVT_WIDTH} um of the lvt models")
         if length < self.kind.least_length - 1e-9:
             raise PairError(f"L = {length} um is below the {self.kind.least_length} um of {self.kind.model}")
-        self.order = finger_order(fingers)
+        self.islands = finger_islands(fingers)
+        self.order = [finger for island in self.islands for finger in island]
         self.width, self.length, self.fingers = rule.snap(width), rule.snap(length), fingers
         self.name = name
         self.slice_width = column_slice() if slice_width is None else slice_width
         self.ring_width, self.ring_pitch = ring_width, ring_pitch
-        self.nets = strip_nets(self.order)
+        self.nets = [net for island in self.islands for net in strip_nets(island)]
 
-        # finger sequence along u, finger width along v, diffusion from (0, 0)
+        # finger sequence along u, finger width along v, islands from (0, 0)
         self.pitch = self.length + STRIP
-        self.gates = [round(END_STRIP + index * self.pitch, 3) for index in range(len(self.order))]
-        self.span = round(2 * END_STRIP + len(self.order) * self.length + (len(self.order) - 1) * STRIP, 3)
+        size = len(self.islands[0])
+        island_span = round(2 * END_STRIP + size * self.length + (size - 1) * STRIP, 3)
+
+        # An nfet's islands are parted by a rung of the P+ ring, so that the
+        # drain on the inner end strips faces VSS as the one on the outer end
+        # strips does, and both drains get the same wiring to VSS.
+        self.rung_width = rule.snap(ring_width) if device == "nfet" else 0
+        gap = round(2 * rule.DIFF_SPACING + self.rung_width if self.rung_width else rule.DIFF_SPACING, 3)
+        step = island_span + gap
+        self.extents = [(round(index * step, 3), round(index * step + island_span, 3))
+                        for index in range(len(self.islands))]
+        self.rungs = [(round(end + rule.DIFF_SPACING, 3), round(end + rule.DIFF_SPACING + self.rung_width, 3))
+                      for _, end in self.extents[:-1]] if self.rung_width else []
+        self.gates = [round(start + END_STRIP + index * self.pitch, 3)
+                      for start, _ in self.extents for index in range(size)]
+        self.span = self.extents[-1][1]
         self.contact_near = self.kind.gate_contact_to_diffusion
         self.contact_far = round(self.contact_near + rule.CONTACT, 3)
 
@@ -253,20 +286,52 @@ class MatchedPair:
     # geometry of the fingers
 
     def strip_centres(self):
-        """Return the u centre of every diffusion strip's contact row."""
-        first = [round(self.gates[0] - rule.CONTACT_TO_GATE - HALF_CONTACT, 3)]
-        return first + [round(gate + self.length + rule.CONTACT_TO_GATE + HALF_CONTACT, 3) for gate in self.gates]
+        """Return the u centre of every diffusion strip's contact row, island by island."""
+        centres, size = [], len(self.islands[0])
+        for number in range(len(self.islands)):
+            gates = self.gates[number * size:(number + 1) * size]
+            centres.append(round(gates[0] - rule.CONTACT_TO_GATE - HALF_CONTACT, 3))
+            centres += [round(gate + self.length + rule.CONTACT_TO_GATE + HALF_CONTACT, 3) for gate in gates]
+        return centres
+
+    def sides(self, index):
+        """Return the nets of the strips on either side of a finger."""
+        island, place = divmod(index, len(self.islands[0]))
+        first = island * (len(self.islands[0]) + 1) + place
+        return self.nets[first], self.nets[first + 1]
 
     def gate_side(self, index):
         """Return -1 where a finger's gate is contacted below the diffusion, +1 above.
 
-        A fingers are contacted below and B fingers and dummies above, so two
-        neighbouring pads on one side always share a net and can be joined.
+        A fingers are contacted below and B fingers and dummies above.
         """
         return -1 if self.order[index] == "A" else 1
 
     def gate_net(self, index):
-        return {"A": "GA", "B": "GB", "D": "VSS" if self.device == "nfet" else "DA"}[self.order[index]]
+        """Return the net of a finger's gate, a dummy's being VSS or, on a pfet, its own drain."""
+        if self.order[index] == "D":
+            return "VSS" if self.device == "nfet" else self.sides(index)[0]
+        return "G" + self.order[index]
+
+    def contact_u(self, index):
+        """Return the u centre of a finger's gate contact.
+
+        A dummy's contact moves out of its island where the fingers are too
+        short for its pad to keep the poly and local interconnect spacing from
+        the pad of the B finger beside it on the same side.
+        """
+        middle = self.gates[index] + self.length / 2
+        if self.order[index] != "D":
+            return middle
+        crowd = max(0.0, rule.snap_up(rule.LI_SPACING + 2 * (HALF_CONTACT + LI_END) - self.pitch))
+        outward = -1 if index % len(self.islands[0]) == 0 else 1
+        return middle + outward * crowd
+
+    def end_strip(self, index):
+        """Return the strip index of a dummy's outer side, at the end of its island."""
+        island, place = divmod(index, len(self.islands[0]))
+        first = island * (len(self.islands[0]) + 1)
+        return first if place == 0 else first + len(self.islands[0])
 
     def pad_v(self, side):
         """Return the v centre of the gate contacts on one side."""
@@ -278,10 +343,11 @@ class MatchedPair:
         middles = self.strip_centres()
         poly_end = self.contact_far + rule.POLY_ENCLOSE_CONTACT_END
 
-        # draw the diffusion and the gates
+        # draw the islands and the gates
         if self.device == "pfet":
             self.rect(layout, "nwell", *self.well)
-        self.rect(layout, kind.diffusion, 0, 0, self.span, width)
+        for start, end in self.extents:
+            self.rect(layout, kind.diffusion, start, 0, end, width)
         for index, gate in enumerate(self.gates):
             side = self.gate_side(index)
             low = -poly_end if side < 0 else -rule.POLY_ENDCAP
@@ -289,43 +355,52 @@ class MatchedPair:
             self.rect(layout, "poly", gate, low, gate + length, high)
             self.rect(layout, kind.gate, gate, 0, gate + length, width)
 
-        # contact the gates, joining neighbouring pads of one net in poly
+        # contact the gates
+        near = self.contact_near - rule.POLY_ENCLOSE_CONTACT_END
+        reach = max(length, 2 * PAD_HALF) / 2
         for index, gate in enumerate(self.gates):
-            side, middle = self.gate_side(index), gate + length / 2
-            pad = max(length, 2 * PAD_HALF)
-            near = self.contact_near - rule.POLY_ENCLOSE_CONTACT_END
-            near = width + near if side > 0 else -near
-            far = width + poly_end if side > 0 else -poly_end
-            self.rect(layout, "poly", middle - pad / 2, near, middle + pad / 2, far)
-            self.square(layout, "pc", middle, self.pad_v(side), rule.CONTACT)
-            following = index + 1
-            if (following < len(self.gates) and self.gate_side(following) == side
-                    and self.gate_net(following) == self.gate_net(index)):
-                self.rect(layout, "poly", middle, near, self.gates[following] + length / 2, far)
+            side, u = self.gate_side(index), self.contact_u(index)
+            low, high = (width + near, width + poly_end) if side > 0 else (-poly_end, -near)
+            if self.order[index] == "D":
+                self.rect(layout, "poly", min(gate, u - PAD_HALF), low, max(gate + length, u + PAD_HALF), high)
+            else:
+                self.rect(layout, "poly", u - reach, low, u + reach, high)
+            self.square(layout, "pc", u, self.pad_v(side), rule.CONTACT)
 
-        # run the gate buses on local interconnect and metal 1
+        # Both gate buses run over every strip, so that the strips of DA and of
+        # DB end under the two buses alike and neither drain couples more to a gate.
         for net, side in (("GA", -1), ("GB", 1)):
-            places = [gate + length / 2 for index, gate in enumerate(self.gates) if self.order[index] == net[1]]
+            places = [self.contact_u(index) for index, finger in enumerate(self.order) if finger == net[1]]
             v = self.pad_v(side)
-            self.rect(layout, "li", places[0] - HALF_CONTACT - LI_END, v - HALF_CONTACT,
-                      places[-1] + HALF_CONTACT + LI_END, v + HALF_CONTACT)
             for u in places:
+                self.rect(layout, "li", u - HALF_CONTACT - LI_END, v - HALF_CONTACT, u + HALF_CONTACT + LI_END,
+                          v + HALF_CONTACT)
                 self.square(layout, "mcon", u, v, rule.MCON)
-            self.strap(layout, places[0], places[-1], v)
+            self.strap(layout, middles[0], middles[-1], v)
             self.label(layout, net, (places[0] + places[-1]) / 2, v)
 
-        # tie the dummy gates to the ring for an nfet and to their own diffusion for a pfet
-        for index, gate in enumerate(self.gates):
-            if self.order[index] != "D":
+        # tie the dummy gates to the ring for an nfet and to their own end strips for a pfet
+        stub = HALF_CONTACT + LI_END
+        for index, finger in enumerate(self.order):
+            if finger != "D":
                 continue
-            u, v = gate + length / 2, self.pad_v(1)
-            stub = HALF_CONTACT + LI_END
+            u, v = self.contact_u(index), self.pad_v(1)
             if self.device == "nfet":
                 self.rect(layout, "li", u - stub, v - HALF_CONTACT, u + stub, width + self.side)
-            else:
-                self.rect(layout, "li", u - stub, v - HALF_CONTACT, u + stub, v + HALF_CONTACT)
-                self.square(layout, "mcon", u, v, rule.MCON)
-                self.rect(layout, "m1", u - M1_STRAP / 2, self.straps["DA"], u + M1_STRAP / 2, v + M1_END)
+                continue
+            end = middles[self.end_strip(index)]
+            self.rect(layout, "li", min(end - HALF_CONTACT, u - stub), v - HALF_CONTACT,
+                      max(end + HALF_CONTACT, u + stub), v + HALF_CONTACT)
+            self.rect(layout, "li", end - HALF_CONTACT, width / 2, end + HALF_CONTACT, v + HALF_CONTACT)
+
+        # tie each rung into the ring
+        for start, end in self.rungs:
+            u = (start + end) / 2
+            self.rect(layout, "psd", start, -self.side, end, width + self.side)
+            self.rect(layout, "li", start, -self.side, end, width + self.side)
+            inset = HALF_CONTACT + rule.CONTACT_SPACING
+            for v in spread(-self.side + inset, width + self.side - inset, self.ring_pitch):
+                self.square(layout, "psc", u, v, rule.CONTACT)
 
         # contact the strips
         rows = spaced(STRIP_CONTACT_END, width - STRIP_CONTACT_END, rule.CONTACT + rule.CONTACT_SPACING)
@@ -335,12 +410,12 @@ class MatchedPair:
             self.rect(layout, "li", u - HALF_CONTACT, rows[0] - HALF_CONTACT - LI_END, u + HALF_CONTACT,
                       rows[-1] + HALF_CONTACT + LI_END)
 
-        # join the strips of each net
+        # join the strips of each net, every strap over the whole row of islands
         for net, v in self.straps.items():
             places = [u for u, strip in zip(middles, self.nets) if strip == net]
             for u in places:
                 self.square(layout, "mcon", u, v, rule.MCON)
-            self.strap(layout, places[0], places[-1], v)
+            self.strap(layout, middles[0], middles[-1], v)
             self.label(layout, net, (places[0] + places[-1]) / 2, v)
 
         # tap the n-well of a pfet
@@ -366,12 +441,13 @@ class MatchedPair:
 
     # schematic and symbol
 
-    def terminals(self, finger):
+    def terminals(self, index):
         """Return (D, G, S, B) of one finger."""
         body = "VSS" if self.device == "nfet" else "VPB"
+        finger = self.order[index]
         if finger == "D":
-            gate = "VSS" if self.device == "nfet" else "DA"
-            return "DA", gate, "DA", body
+            drain = self.sides(index)[0]
+            return drain, self.gate_net(index), drain, body
         return "D" + finger, "G" + finger, "S", body
 
     def schematic(self):
@@ -387,7 +463,7 @@ class MatchedPair:
         for index, finger in enumerate(self.order):
             x = 160 * index
             counts[finger] = counts.get(finger, 0) + 1
-            for terminal, net in zip("DGSB", self.terminals(finger)):
+            for terminal, net in zip("DGSB", self.terminals(index)):
                 start = (x + pins[terminal][0], pins[terminal][1])
                 end = (start[0] + reach[terminal][0], start[1] + reach[terminal][1])
                 lines.append(f"N {start[0]} {start[1]} {end[0]} {end[1]} {{lab={net}}}")
@@ -401,7 +477,8 @@ class MatchedPair:
         for number, port in enumerate(self.ports(), start=1):
             lines.append(f"C {{devices/iopin.sym}} -200 {-200 + 20 * number} 0 1 {{name=p{number} lab={port}}}")
         lines.append(f"T {{{self.name}: {self.device} pair, W={sizing.size_text(self.width)} L={sizing.size_text(self.length)}, "
-                     f"{self.fingers} fingers each, {''.join(self.order)}}} -200 -260 0 0 0.4 0.4 {{}}")
+                     f"{self.fingers} fingers each, {' '.join(''.join(island) for island in self.islands)}}} "
+                     "-200 -260 0 0 0.4 0.4 {}")
         lines.append(f"T {{{GENERATED}}} -200 120 0 0 0.3 0.3 {{}}")
         return "\n".join(lines) + "\n"
 
