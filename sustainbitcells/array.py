@@ -112,7 +112,7 @@ class Array:
 
     def __init__(self, name, bitcell, sizes: Sizes, strap, rows, columns, replica=False, loads=0,
                  active=0, dummies=(BELOW, ABOVE), ring=True, every=8, gap=GAP,
-                 ring_width=DEFAULT_WIDTH, ring_pitch=DEFAULT_PITCH):
+                 ring_width=DEFAULT_WIDTH, ring_pitch=DEFAULT_PITCH, first=0):
         if rows < 0 or columns < 1:
             raise ArrayError("an array needs at least one column and no fewer than zero core rows")
         if set(dummies) - {BELOW, ABOVE}:
@@ -129,8 +129,8 @@ class Array:
         self.replica, self.loads, self.active = replica, loads, active
         self.ring_on, self.gap = ring, gap
         self.frame = frame(sizes)
-        self.names = rowplan.column_names(columns, replica, loads)
-        self.straps = rowplan.block_straps(columns, every, replica, loads)
+        self.names = rowplan.column_names(columns, replica, loads, first)
+        self.straps = rowplan.block_straps(columns, every, replica, loads, first)
         self.slots = rowplan.plan(self.frame.width, tapstrap.width(), self.names, self.straps)
         self.array_width = rowplan.width(self.slots)
 

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from . import array, bitcell, magic, pair, sizing, tapstrap
+from .periphery import column
+from .periphery import slice as columnslice
 
 BITCELLS = ("bitcell_minl", "bitcell", "bitcell_ratio")
 STRAP_OF = {"tapstrap": "bitcell", "tapstrap_minl": "bitcell_minl", "tapstrap_ratio": "bitcell_ratio"}
@@ -13,6 +15,7 @@ STRAP_FOR = {variant: strap for strap, variant in STRAP_OF.items()}
 CUT_STRAP_OF = {"tapstrap_cut": "bitcell"}
 TILES = {"tile_minl": "bitcell_minl", "tile_ratio": "bitcell_ratio"}
 BLOCKS = ("dummy_row", "matched_pair", *TILES, "array_column", "array16x16")
+PERIPHERY = (column.NAME, column.ColumnPair.name)
 
 
 def dummy_row(sizes):
@@ -32,6 +35,13 @@ def arrays(sizes):
     return found
 
 
+def column_pair(sizes):
+    """The block's columns 6 to 9 around its middle strap, with their slices."""
+    window = array.Array(f"{column.ColumnPair.name}_array", "bitcell", sizes["bitcell"], "tapstrap", 16,
+                         column.ColumnPair.columns, first=column.ColumnPair.first)
+    return column.ColumnPair(window)
+
+
 def layouts(sizes):
     """Return the Layout of every library cell."""
     missing = [name for name in BITCELLS if name not in sizes]
@@ -44,6 +54,7 @@ def layouts(sizes):
     # blocks last, since Magic reads their subcells from the same folder
     cells.append(pair.MatchedPair().draw())
     cells += [item.draw() for item in arrays(sizes)]
+    cells.append(columnslice.draw(columnslice.ColumnSlice(sizes["bitcell"])))
     return cells
 
 

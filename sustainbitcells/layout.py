@@ -104,11 +104,13 @@ class Layout:
             lines.append(f"box {item.x0}um {item.y0}um {item.x1}um {item.y1}um")
             lines.append(f"paint {item.layer}")
 
-        # label every port
-        for index, item in enumerate(self.labels, start=1):
+        # label every port; the pieces of a port that the level above joins share its number
+        numbers = {}
+        for item in self.labels:
+            numbers.setdefault(item.text, len(numbers) + 1)
             lines.append(f"box {item.x0}um {item.y0}um {item.x1}um {item.y1}um")
             lines.append(f"label {item.text} FreeSans 0.1um 0 0 0 c {item.layer}")
-            lines.append(f"port make {index}")
+            lines.append(f"port make {numbers[item.text]}")
             lines.append(f"port use {item.use}")
             lines.append("port class inout")
 
@@ -136,5 +138,5 @@ PAINT_ORDER = (
     "poly",
     "nmoslvt", "pmoslvt",
     "ndc", "pdc", "psc", "nsc", "pc",
-    "li", "mcon", "m1", "via1", "m2",
+    "li", "mcon", "m1", "via1", "m2", "via2", "m3", "via3", "m4",
 )

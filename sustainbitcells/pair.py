@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bitcell, magic, sizing
+from . import bitcell, magic, sizing, xschematic
 from . import tech as rule
 from .guardring import DEFAULT_PITCH, DEFAULT_WIDTH, GuardRing, spread
 from .layout import Layout
@@ -452,30 +452,18 @@ class MatchedPair:
 
     def schematic(self):
         """Return the xschem schematic: one kit device a finger, dummies included."""
-        model = self.kind.model
-        pins = {"nfet": {"D": (20, -30), "S": (20, 30)}, "pfet": {"D": (20, 30), "S": (20, -30)}}[self.device]
-        pins.update({"G": (-20, 0), "B": (20, 0)})
-        reach = {"D": (0, -20 if pins["D"][1] < 0 else 20), "S": (0, -20 if pins["S"][1] < 0 else 20),
-                 "G": (-20, 0), "B": (20, 0)}
-        lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        lines = list(xschematic.HEADER)
         labels = []
         counts = {}
         for index, finger in enumerate(self.order):
-            x = 160 * index
             counts[finger] = counts.get(finger, 0) + 1
-            for terminal, net in zip("DGSB", self.terminals(index)):
-                start = (x + pins[terminal][0], pins[terminal][1])
-                end = (start[0] + reach[terminal][0], start[1] + reach[terminal][1])
-                lines.append(f"N {start[0]} {start[1]} {end[0]} {end[1]} {{lab={net}}}")
-                labels.append((end, net, terminal != "G"))
-            lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} 0 0 0 {{name=M{finger}{counts[finger]}")
-            lines += [f"L={sizing.size_text(self.length)}", f"W={sizing.size_text(self.width)}", "nf=1", "mult=1",
-                      f"model={model}", "spiceprefix=X", "}"]
-        for number, (point, net, right) in enumerate(labels, start=1):
-            lines.append(f"C {{devices/lab_pin.sym}} {point[0]} {point[1]} 0 {1 if right else 0} "
-                         f"{{name=l{number} lab={net}}}")
-        for number, port in enumerate(self.ports(), start=1):
-            lines.append(f"C {{devices/iopin.sym}} -200 {-200 + 20 * number} 0 1 {{name=p{number} lab={port}}}")
+            nets = dict(zip("DGSB", self.terminals(index)))
+            drawn, found = xschematic.device(self.device, f"M{finger}{counts[finger]}", 160 * index, 0, nets,
+                                             self.width, self.length)
+            lines += drawn
+            labels += found
+        lines += xschematic.label_lines(labels)
+        lines += xschematic.iopin_lines(self.ports(), -200, -200)
         lines.append(f"T {{{self.name}: {self.device} pair, W={sizing.size_text(self.width)} L={sizing.size_text(self.length)}, "
                      f"{self.fingers} fingers each, {' '.join(''.join(island) for island in self.islands)}}} "
                      "-200 -260 0 0 0.4 0.4 {}")

@@ -20,39 +20,47 @@ class Slot:
     flip_x: bool = False
 
 
-def column_names(columns, replica=True, loads=0):
+def column_names(columns, replica=True, loads=0, first=0):
     """Return the names of a row's bitcell columns, left to right.
 
     The load columns (L0, L1, ...) carry the replica bitline's load and
-    stand left of the replica column R, which stands left of column 0.
+    stand left of the replica column R, which stands left of column 0. A
+    window of the block's columns starts at column first.
     """
+    if first < 0:
+        raise ValueError("the first column cannot be negative")
+    if (replica or loads) and first:
+        raise ValueError("the replica column stands beside column 0, so a window with it starts there")
     if loads and not replica:
         raise ValueError("load columns belong to a replica column")
     if loads < 0:
         raise ValueError("the count of load columns cannot be negative")
     names = [f"{LOAD}{index}" for index in range(loads)] + ([REPLICA] if replica else [])
-    return names + [str(index) for index in range(columns)]
+    return names + [str(first + index) for index in range(columns)]
 
 
-def block_straps(columns=16, every=8, replica=True, loads=0):
+def block_straps(columns=16, every=8, replica=True, loads=0, first=0):
     """Return {cell index: strap kind} of the block's strap columns.
 
-    A strap stands at both sides and every `every` columns. With a replica
+    A strap stands at both sides and before every column whose number is a
+    multiple of `every`, so a window of columns from first keeps the block's
+    strap positions. With a replica
     column, the straps on both sides of it are cut (the left one only where
     load columns stand there), so that no array wordline reaches a replica
     cell and no replica wordline reaches a load cell.
     """
     if columns < 1 or every < 1:
         raise ValueError("a row needs at least one column and a strap interval of at least one")
-    names = column_names(columns, replica, loads)
-    first = names.index("0")
+    names = column_names(columns, replica, loads, first)
+    start = names.index(str(first))
     straps = {0: STRAP, len(names): STRAP}
     if replica:
-        straps[first] = CUT
+        straps[start] = CUT
     if loads:
         straps[loads] = CUT
-    for index in range(every, columns, every):
-        straps[first + index] = STRAP
+    for index in range(1, columns):
+        if (first + index) % every == 0:
+            straps[start + index] = STRAP
     return dict(sorted(straps.items()))
 
 

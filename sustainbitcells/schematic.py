@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from . import pair, sizing
-from .build import BITCELLS, BLOCKS, STRAPS, arrays
+from .build import BITCELLS, BLOCKS, PERIPHERY, STRAPS, arrays, column_pair
+from .periphery import column
 
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
@@ -66,6 +67,8 @@ def schematics(sizes=None):
     for item in arrays(sizes):
         files[f"{item.name}.sch"] = item.schematic()
     files.update(pair.files())
+    files.update(column.files())
+    files.update(column_pair(sizes).files())
     return files
 
 
@@ -104,7 +107,7 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="fail if a committed schematic is stale")
     parser.add_argument("cells", nargs="*", help="cells to netlist (default: all)")
     args = parser.parse_args(argv)
-    unknown = set(args.cells) - set(BITCELLS + STRAPS + BLOCKS)
+    unknown = set(args.cells) - set(BITCELLS + STRAPS + BLOCKS + PERIPHERY)
     if unknown:
         parser.error(f"unknown cells: {', '.join(sorted(unknown))}")
 
@@ -118,7 +121,7 @@ def main(argv=None):
     write_schematics()
 
     # netlist the cells asked for
-    for cell in args.cells or BITCELLS + STRAPS + BLOCKS:
+    for cell in args.cells or BITCELLS + STRAPS + BLOCKS + PERIPHERY:
         print(f"netlisting {cell}", flush=True)
         netlist(cell, Path(args.out))
     return 0
