@@ -54,7 +54,10 @@ def layouts(sizes):
     # blocks last, since Magic reads their subcells from the same folder
     cells.append(pair.MatchedPair().draw())
     cells += [item.draw() for item in arrays(sizes)]
-    cells.append(columnslice.draw(columnslice.ColumnSlice(sizes["bitcell"])))
+    slice_layout = columnslice.draw(columnslice.ColumnSlice(sizes["bitcell"]))
+    strap_layout = columnslice.strap(slice_layout, tapstrap.width(), tapstrap.SUPPLY_OFFSET)
+    window = column_pair(sizes)
+    cells += [slice_layout, strap_layout, window.array.draw(), column.draw_pair(window, slice_layout, strap_layout)]
     return cells
 
 

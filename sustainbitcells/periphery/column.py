@@ -199,3 +199,46 @@ class ColumnPair:
 def halves(names):
     half = (len(names) + 1) // 2
     return names[:half], names[half:]
+
+
+def draw_pair(window, slice_layout, strap_layout):
+    """Return the Layout of column_pair: the array window above its row of slices and strap slices."""
+    from .. import rowplan
+    from ..layout import Layout
+
+    array = window.array
+    height = slice_layout.height
+    layout = Layout(ColumnPair.name, array.width, round(height + array.height, 3), lef_class="BLOCK")
+    layout.place(array.name, 0, height, array.width, array.height)
+    x0 = array.origin[0]
+    slices = []
+    for slot in array.slots:
+        if slot.kind != rowplan.CELL:
+            layout.place(strap_layout.name, x0 + slot.x, 0, strap_layout.width, height)
+        elif (int(slot.column) - ColumnPair.first) % COLUMNS == 0:
+            layout.place(slice_layout.name, x0 + slot.x, 0, slice_layout.width, height)
+            slices.append((int(slot.column), x0 + slot.x))
+
+    # ports at this level, each on a piece of its own metal over the subcell's
+    def port(name, layer, box, use="signal"):
+        layout.rect(layer, *box)
+        layout.label(name, layer, *box, use)
+
+    labels = {}
+    array_layout = array.draw()
+    for item in array_layout.labels:
+        if item.text.startswith("WL"):
+            labels[item.text] = (item.layer, (item.x0, item.y0 + height, item.x1, item.y1 + height), "signal")
+    for first, x in slices:
+        for item in slice_layout.labels:
+            if item.text[0] in "DQ" and item.text[1:].isdigit():
+                name = f"{item.text[0]}{first + int(item.text[1:])}"
+                labels[name] = (item.layer, (item.x0 + x, item.y0, item.x1 + x, item.y1), "signal")
+    x = slices[0][1]
+    for item in slice_layout.labels:
+        if item.text in SHARED and item.text not in labels:
+            labels[item.text] = (item.layer, (item.x0 + x, item.y0, item.x1 + x, item.y1), item.use)
+    for name in ColumnPair(window.array).ports:
+        layer, box, use = labels[name]
+        port(name, layer, box, use)
+    return layout

@@ -559,6 +559,13 @@ def draw_slice(slice_):
             route.via1(work, f.width / 2, bottoms[0]["VSS"], long_x=True)
             route.via1(work, f.width / 2, pair_top - 0.25, long_x=True)
             work.place(s.pair.name, 0, next_base, f.width, s.pair.cell_height, flip_x=True)
+    # both latches' sense enable rails joined on metal 3 down the middle
+    middle = rule.snap(f.width / 2)
+    for column in (0, 1):
+        route.via1(work, middle, bottoms[column]["SAE"], long_x=True)
+        route.via2(work, middle, bottoms[column]["SAE"], long_x=True)
+    route.vline(work, "m3", middle, bottoms[0]["SAE"] + route.VIA2_PAD_M3 / 2,
+                bottoms[1]["SAE"] - route.VIA2_PAD_M3 / 2, route.M3_WIDTH)
     bottom = rule.snap(bottoms[1]["bottom"] - 0.3)
     for layer, x, y, width in to_bottom:
         route.vline(work, layer, x, y, bottom, width)
@@ -588,7 +595,7 @@ def draw(slice_=None):
     for name, (layer, x, _, width) in zip(("Q0", "Q1"), outputs):
         labels.append((name, layer, (x - width / 2, 0.05, x + width / 2, 0.15), "signal"))
     rails = [("PCH_B", placed["PCH_B"], "signal"), ("WE_EN", placed["WE_EN"], "signal")]
-    rails += [("SAE", bottoms[column]["SAE"], "signal") for column in (0, 1)]
+    rails += [("SAE", bottoms[0]["SAE"], "signal")]
     rails += [("VDD", placed["VDD"], "power")]
     rails += [("VDD", bottoms[column][rail], "power") for column in (0, 1) for rail in ("VDD1", "VDD2")]
     rails += [("VSS", placed["VSS"], "ground")]
@@ -598,4 +605,32 @@ def draw(slice_=None):
     order = ["BL0", "BL1", "BLB0", "BLB1", "D0", "D1", "Q0", "Q1", "PCH_B", "WE_EN", "SAE", "VDD", "VSS"]
     for name, layer, box, use in sorted(labels, key=lambda item: order.index(item[0])):
         layout.label(name, layer, *box, use)
+    return layout
+
+
+STRAP_NAME = "column_strap"
+
+
+def strap(slice_layout, width, supply_offset):
+    """Return the strap slice under a strap column: the slice's rails and wells carried through, and
+    its supply rails joined by straps that continue the strap column's VDD and VSS."""
+    layout = Layout(STRAP_NAME, width, slice_layout.height, lef_class="BLOCK")
+    centre = rule.snap(width / 2)
+    full = [item for item in slice_layout.rects if item.x0 <= 1e-6 and abs(item.x1 - slice_layout.width) < 1e-6]
+    for item in full:
+        if item.layer in ("nwell", "m1"):
+            layout.rect(item.layer, 0, item.y0, width, item.y1)
+
+    # supply straps under the strap column's own, each dropped to its rails
+    rails = {}
+    for label in slice_layout.labels:
+        if label.layer == "m1":
+            rails.setdefault(label.text, []).append(rule.snap((label.y0 + label.y1) / 2))
+    for net, x in (("VSS", centre - supply_offset), ("VDD", centre + supply_offset)):
+        route.vline(layout, "m2", x, 0, slice_layout.height, rule.VIA1)
+        for y in rails[net]:
+            route.via1(layout, x, y)
+        layout.label(net, "m2", x - 0.05, slice_layout.height - 0.15, x + 0.05, slice_layout.height - 0.05,
+                     "power" if net == "VDD" else "ground")
+
     return layout
