@@ -18,7 +18,7 @@ signoff: netlists layouts
 
 # flat extractions that the bench tests simulate, in build/extracted
 extracted: netlists layouts
-	signoff extract $(CONFIG) bitcell array_column array16x16 matched_pair
+	signoff extract $(CONFIG) bitcell array_column array16x16 matched_pair column_io column_pair
 
 # pytest and the guard-ring check first, then the sign-off, then the open items
 test: netlists layouts extracted

@@ -316,59 +316,59 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 4180 30 4180 50 {lab=oa0}
-N 4140 0 4120 0 {lab=SAE}
-N 4180 -30 4180 -50 {lab=VDD}
-N 4180 0 4200 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=MROA0
-L=0.5
+N 4180 -30 4180 -50 {lab=SAE}
+N 4140 0 4120 0 {lab=oa0}
+N 4180 30 4180 50 {lab=SAE}
+N 4180 0 4200 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 0 0 0 {name=MKA00
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4340 30 4340 50 {lab=ob0}
-N 4300 0 4280 0 {lab=SAE}
-N 4340 -30 4340 -50 {lab=VDD}
-N 4340 0 4360 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 0 0 0 {name=MROB0
-L=0.5
+N 4340 -30 4340 -50 {lab=SAE}
+N 4300 0 4280 0 {lab=oa0}
+N 4340 30 4340 50 {lab=SAE}
+N 4340 0 4360 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4320 0 0 0 {name=MKA10
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4500 30 4500 50 {lab=da0}
-N 4460 0 4440 0 {lab=SAE}
-N 4500 -30 4500 -50 {lab=VDD}
-N 4500 0 4520 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 0 0 0 {name=MRDA0
-L=0.5
+N 4500 -30 4500 -50 {lab=SAE}
+N 4460 0 4440 0 {lab=ob0}
+N 4500 30 4500 50 {lab=SAE}
+N 4500 0 4520 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 0 0 0 {name=MKB00
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4660 30 4660 50 {lab=db0}
-N 4620 0 4600 0 {lab=SAE}
-N 4660 -30 4660 -50 {lab=VDD}
-N 4660 0 4680 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4640 0 0 0 {name=MRDB0
-L=0.5
+N 4660 -30 4660 -50 {lab=SAE}
+N 4620 0 4600 0 {lab=ob0}
+N 4660 30 4660 50 {lab=SAE}
+N 4660 0 4680 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4640 0 0 0 {name=MKB10
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4820 30 4820 50 {lab=oai0}
-N 4780 0 4760 0 {lab=oa0}
+N 4820 30 4820 50 {lab=oa0}
+N 4780 0 4760 0 {lab=SAE}
 N 4820 -30 4820 -50 {lab=VDD}
 N 4820 0 4840 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 0 0 0 {name=MBAP0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 0 0 0 {name=MROA0
 L=0.5
 W=0.84
 nf=1
@@ -376,23 +376,23 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 4980 -30 4980 -50 {lab=oai0}
-N 4940 0 4920 0 {lab=oa0}
-N 4980 30 4980 50 {lab=VSS}
-N 4980 0 5000 0 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4960 0 0 0 {name=MBAN0
+N 4980 30 4980 50 {lab=ob0}
+N 4940 0 4920 0 {lab=SAE}
+N 4980 -30 4980 -50 {lab=VDD}
+N 4980 0 5000 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4960 0 0 0 {name=MROB0
 L=0.5
 W=0.84
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5140 30 5140 50 {lab=obi0}
-N 5100 0 5080 0 {lab=ob0}
+N 5140 30 5140 50 {lab=da0}
+N 5100 0 5080 0 {lab=SAE}
 N 5140 -30 5140 -50 {lab=VDD}
 N 5140 0 5160 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 0 0 0 {name=MBBP0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 0 0 0 {name=MRDA0
 L=0.5
 W=0.84
 nf=1
@@ -400,23 +400,23 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5300 -30 5300 -50 {lab=obi0}
-N 5260 0 5240 0 {lab=ob0}
-N 5300 30 5300 50 {lab=VSS}
-N 5300 0 5320 0 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5280 0 0 0 {name=MBBN0
+N 5300 30 5300 50 {lab=db0}
+N 5260 0 5240 0 {lab=SAE}
+N 5300 -30 5300 -50 {lab=VDD}
+N 5300 0 5320 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 0 0 0 {name=MRDB0
 L=0.5
 W=0.84
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5460 30 5460 50 {lab=mq0}
-N 5420 0 5400 0 {lab=oai0}
+N 5460 30 5460 50 {lab=oai0}
+N 5420 0 5400 0 {lab=oa0}
 N 5460 -30 5460 -50 {lab=VDD}
 N 5460 0 5480 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5440 0 0 0 {name=MPQ10
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5440 0 0 0 {name=MBAP0
 L=0.5
 W=0.84
 nf=1
@@ -424,23 +424,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5620 30 5620 50 {lab=Q0}
-N 5580 0 5560 0 {lab=qb0}
-N 5620 -30 5620 -50 {lab=mq0}
-N 5620 0 5640 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 0 0 0 {name=MPQ20
-L=0.5
-W=0.84
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 5780 -30 5780 -50 {lab=Q0}
-N 5740 0 5720 0 {lab=oai0}
-N 5780 30 5780 50 {lab=VSS}
-N 5780 0 5800 0 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5760 0 0 0 {name=MNQ10
+N 5620 -30 5620 -50 {lab=oai0}
+N 5580 0 5560 0 {lab=oa0}
+N 5620 30 5620 50 {lab=VSS}
+N 5620 0 5640 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 0 0 0 {name=MBAN0
 L=0.5
 W=0.84
 nf=1
@@ -448,11 +436,23 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 5940 -30 5940 -50 {lab=Q0}
-N 5900 0 5880 0 {lab=qb0}
+N 5780 30 5780 50 {lab=obi0}
+N 5740 0 5720 0 {lab=ob0}
+N 5780 -30 5780 -50 {lab=VDD}
+N 5780 0 5800 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5760 0 0 0 {name=MBBP0
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 5940 -30 5940 -50 {lab=obi0}
+N 5900 0 5880 0 {lab=ob0}
 N 5940 30 5940 50 {lab=VSS}
 N 5940 0 5960 0 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 0 0 0 {name=MNQ20
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 0 0 0 {name=MBBN0
 L=0.5
 W=0.84
 nf=1
@@ -460,11 +460,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 6100 30 6100 50 {lab=mqb0}
-N 6060 0 6040 0 {lab=obi0}
+N 6100 30 6100 50 {lab=mq0}
+N 6060 0 6040 0 {lab=oai0}
 N 6100 -30 6100 -50 {lab=VDD}
 N 6100 0 6120 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6080 0 0 0 {name=MPQB10
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6080 0 0 0 {name=MPQ10
 L=0.5
 W=0.84
 nf=1
@@ -472,11 +472,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 6260 30 6260 50 {lab=qb0}
-N 6220 0 6200 0 {lab=Q0}
-N 6260 -30 6260 -50 {lab=mqb0}
+N 6260 30 6260 50 {lab=Q0}
+N 6220 0 6200 0 {lab=qb0}
+N 6260 -30 6260 -50 {lab=mq0}
 N 6260 0 6280 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 0 0 0 {name=MPQB20
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 0 0 0 {name=MPQ20
 L=0.5
 W=0.84
 nf=1
@@ -484,11 +484,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 6420 -30 6420 -50 {lab=qb0}
-N 6380 0 6360 0 {lab=obi0}
+N 6420 -30 6420 -50 {lab=Q0}
+N 6380 0 6360 0 {lab=oai0}
 N 6420 30 6420 50 {lab=VSS}
 N 6420 0 6440 0 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 0 0 0 {name=MNQB10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 0 0 0 {name=MNQ10
 L=0.5
 W=0.84
 nf=1
@@ -496,11 +496,59 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 6580 -30 6580 -50 {lab=qb0}
-N 6540 0 6520 0 {lab=Q0}
+N 6580 -30 6580 -50 {lab=Q0}
+N 6540 0 6520 0 {lab=qb0}
 N 6580 30 6580 50 {lab=VSS}
 N 6580 0 6600 0 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6560 0 0 0 {name=MNQB20
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6560 0 0 0 {name=MNQ20
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 6740 30 6740 50 {lab=mqb0}
+N 6700 0 6680 0 {lab=obi0}
+N 6740 -30 6740 -50 {lab=VDD}
+N 6740 0 6760 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6720 0 0 0 {name=MPQB10
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 6900 30 6900 50 {lab=qb0}
+N 6860 0 6840 0 {lab=Q0}
+N 6900 -30 6900 -50 {lab=mqb0}
+N 6900 0 6920 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6880 0 0 0 {name=MPQB20
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 7060 -30 7060 -50 {lab=qb0}
+N 7020 0 7000 0 {lab=obi0}
+N 7060 30 7060 50 {lab=VSS}
+N 7060 0 7080 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7040 0 0 0 {name=MNQB10
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 7220 -30 7220 -50 {lab=qb0}
+N 7180 0 7160 0 {lab=Q0}
+N 7220 30 7220 50 {lab=VSS}
+N 7220 0 7240 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 0 0 0 {name=MNQB20
 L=0.5
 W=0.84
 nf=1
@@ -821,59 +869,59 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 4180 630 4180 650 {lab=oa1}
-N 4140 600 4120 600 {lab=SAE}
-N 4180 570 4180 550 {lab=VDD}
-N 4180 600 4200 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 600 0 0 {name=MROA1
-L=0.5
+N 4180 570 4180 550 {lab=SAE}
+N 4140 600 4120 600 {lab=oa1}
+N 4180 630 4180 650 {lab=SAE}
+N 4180 600 4200 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=MKA01
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4340 630 4340 650 {lab=ob1}
-N 4300 600 4280 600 {lab=SAE}
-N 4340 570 4340 550 {lab=VDD}
-N 4340 600 4360 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 600 0 0 {name=MROB1
-L=0.5
+N 4340 570 4340 550 {lab=SAE}
+N 4300 600 4280 600 {lab=oa1}
+N 4340 630 4340 650 {lab=SAE}
+N 4340 600 4360 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4320 600 0 0 {name=MKA11
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4500 630 4500 650 {lab=da1}
-N 4460 600 4440 600 {lab=SAE}
-N 4500 570 4500 550 {lab=VDD}
-N 4500 600 4520 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 600 0 0 {name=MRDA1
-L=0.5
+N 4500 570 4500 550 {lab=SAE}
+N 4460 600 4440 600 {lab=ob1}
+N 4500 630 4500 650 {lab=SAE}
+N 4500 600 4520 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 600 0 0 {name=MKB01
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4660 630 4660 650 {lab=db1}
-N 4620 600 4600 600 {lab=SAE}
-N 4660 570 4660 550 {lab=VDD}
-N 4660 600 4680 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4640 600 0 0 {name=MRDB1
-L=0.5
+N 4660 570 4660 550 {lab=SAE}
+N 4620 600 4600 600 {lab=ob1}
+N 4660 630 4660 650 {lab=SAE}
+N 4660 600 4680 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4640 600 0 0 {name=MKB11
+L=0.84
 W=0.84
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4820 630 4820 650 {lab=oai1}
-N 4780 600 4760 600 {lab=oa1}
+N 4820 630 4820 650 {lab=oa1}
+N 4780 600 4760 600 {lab=SAE}
 N 4820 570 4820 550 {lab=VDD}
 N 4820 600 4840 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 600 0 0 {name=MBAP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 600 0 0 {name=MROA1
 L=0.5
 W=0.84
 nf=1
@@ -881,23 +929,23 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 4980 570 4980 550 {lab=oai1}
-N 4940 600 4920 600 {lab=oa1}
-N 4980 630 4980 650 {lab=VSS}
-N 4980 600 5000 600 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4960 600 0 0 {name=MBAN1
+N 4980 630 4980 650 {lab=ob1}
+N 4940 600 4920 600 {lab=SAE}
+N 4980 570 4980 550 {lab=VDD}
+N 4980 600 5000 600 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4960 600 0 0 {name=MROB1
 L=0.5
 W=0.84
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5140 630 5140 650 {lab=obi1}
-N 5100 600 5080 600 {lab=ob1}
+N 5140 630 5140 650 {lab=da1}
+N 5100 600 5080 600 {lab=SAE}
 N 5140 570 5140 550 {lab=VDD}
 N 5140 600 5160 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 600 0 0 {name=MBBP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 600 0 0 {name=MRDA1
 L=0.5
 W=0.84
 nf=1
@@ -905,23 +953,23 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5300 570 5300 550 {lab=obi1}
-N 5260 600 5240 600 {lab=ob1}
-N 5300 630 5300 650 {lab=VSS}
-N 5300 600 5320 600 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5280 600 0 0 {name=MBBN1
+N 5300 630 5300 650 {lab=db1}
+N 5260 600 5240 600 {lab=SAE}
+N 5300 570 5300 550 {lab=VDD}
+N 5300 600 5320 600 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 600 0 0 {name=MRDB1
 L=0.5
 W=0.84
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5460 630 5460 650 {lab=mq1}
-N 5420 600 5400 600 {lab=oai1}
+N 5460 630 5460 650 {lab=oai1}
+N 5420 600 5400 600 {lab=oa1}
 N 5460 570 5460 550 {lab=VDD}
 N 5460 600 5480 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5440 600 0 0 {name=MPQ11
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5440 600 0 0 {name=MBAP1
 L=0.5
 W=0.84
 nf=1
@@ -929,23 +977,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 5620 630 5620 650 {lab=Q1}
-N 5580 600 5560 600 {lab=qb1}
-N 5620 570 5620 550 {lab=mq1}
-N 5620 600 5640 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 600 0 0 {name=MPQ21
-L=0.5
-W=0.84
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 5780 570 5780 550 {lab=Q1}
-N 5740 600 5720 600 {lab=oai1}
-N 5780 630 5780 650 {lab=VSS}
-N 5780 600 5800 600 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5760 600 0 0 {name=MNQ11
+N 5620 570 5620 550 {lab=oai1}
+N 5580 600 5560 600 {lab=oa1}
+N 5620 630 5620 650 {lab=VSS}
+N 5620 600 5640 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 600 0 0 {name=MBAN1
 L=0.5
 W=0.84
 nf=1
@@ -953,11 +989,23 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 5940 570 5940 550 {lab=Q1}
-N 5900 600 5880 600 {lab=qb1}
+N 5780 630 5780 650 {lab=obi1}
+N 5740 600 5720 600 {lab=ob1}
+N 5780 570 5780 550 {lab=VDD}
+N 5780 600 5800 600 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5760 600 0 0 {name=MBBP1
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 5940 570 5940 550 {lab=obi1}
+N 5900 600 5880 600 {lab=ob1}
 N 5940 630 5940 650 {lab=VSS}
 N 5940 600 5960 600 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 600 0 0 {name=MNQ21
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 600 0 0 {name=MBBN1
 L=0.5
 W=0.84
 nf=1
@@ -965,11 +1013,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 6100 630 6100 650 {lab=mqb1}
-N 6060 600 6040 600 {lab=obi1}
+N 6100 630 6100 650 {lab=mq1}
+N 6060 600 6040 600 {lab=oai1}
 N 6100 570 6100 550 {lab=VDD}
 N 6100 600 6120 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6080 600 0 0 {name=MPQB11
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6080 600 0 0 {name=MPQ11
 L=0.5
 W=0.84
 nf=1
@@ -977,11 +1025,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 6260 630 6260 650 {lab=qb1}
-N 6220 600 6200 600 {lab=Q1}
-N 6260 570 6260 550 {lab=mqb1}
+N 6260 630 6260 650 {lab=Q1}
+N 6220 600 6200 600 {lab=qb1}
+N 6260 570 6260 550 {lab=mq1}
 N 6260 600 6280 600 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 600 0 0 {name=MPQB21
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 600 0 0 {name=MPQ21
 L=0.5
 W=0.84
 nf=1
@@ -989,11 +1037,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 6420 570 6420 550 {lab=qb1}
-N 6380 600 6360 600 {lab=obi1}
+N 6420 570 6420 550 {lab=Q1}
+N 6380 600 6360 600 {lab=oai1}
 N 6420 630 6420 650 {lab=VSS}
 N 6420 600 6440 600 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 600 0 0 {name=MNQB11
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 600 0 0 {name=MNQ11
 L=0.5
 W=0.84
 nf=1
@@ -1001,11 +1049,59 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 6580 570 6580 550 {lab=qb1}
-N 6540 600 6520 600 {lab=Q1}
+N 6580 570 6580 550 {lab=Q1}
+N 6540 600 6520 600 {lab=qb1}
 N 6580 630 6580 650 {lab=VSS}
 N 6580 600 6600 600 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6560 600 0 0 {name=MNQB21
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6560 600 0 0 {name=MNQ21
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 6740 630 6740 650 {lab=mqb1}
+N 6700 600 6680 600 {lab=obi1}
+N 6740 570 6740 550 {lab=VDD}
+N 6740 600 6760 600 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6720 600 0 0 {name=MPQB11
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 6900 630 6900 650 {lab=qb1}
+N 6860 600 6840 600 {lab=Q1}
+N 6900 570 6900 550 {lab=mqb1}
+N 6900 600 6920 600 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6880 600 0 0 {name=MPQB21
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 7060 570 7060 550 {lab=qb1}
+N 7020 600 7000 600 {lab=obi1}
+N 7060 630 7060 650 {lab=VSS}
+N 7060 600 7080 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7040 600 0 0 {name=MNQB11
+L=0.5
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 7220 570 7220 550 {lab=qb1}
+N 7180 600 7160 600 {lab=Q1}
+N 7220 630 7220 650 {lab=VSS}
+N 7220 600 7240 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 600 0 0 {name=MNQB21
 L=0.5
 W=0.84
 nf=1
@@ -1118,250 +1214,282 @@ C {devices/lab_pin.sym} 4020 50 0 1 {name=l101 lab=oa0}
 C {devices/lab_pin.sym} 3960 0 0 0 {name=l102 lab=ob0}
 C {devices/lab_pin.sym} 4020 -50 0 1 {name=l103 lab=VDD}
 C {devices/lab_pin.sym} 4040 0 0 1 {name=l104 lab=VDD}
-C {devices/lab_pin.sym} 4180 50 0 1 {name=l105 lab=oa0}
-C {devices/lab_pin.sym} 4120 0 0 0 {name=l106 lab=SAE}
-C {devices/lab_pin.sym} 4180 -50 0 1 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 4200 0 0 1 {name=l108 lab=VDD}
-C {devices/lab_pin.sym} 4340 50 0 1 {name=l109 lab=ob0}
-C {devices/lab_pin.sym} 4280 0 0 0 {name=l110 lab=SAE}
-C {devices/lab_pin.sym} 4340 -50 0 1 {name=l111 lab=VDD}
-C {devices/lab_pin.sym} 4360 0 0 1 {name=l112 lab=VDD}
-C {devices/lab_pin.sym} 4500 50 0 1 {name=l113 lab=da0}
-C {devices/lab_pin.sym} 4440 0 0 0 {name=l114 lab=SAE}
-C {devices/lab_pin.sym} 4500 -50 0 1 {name=l115 lab=VDD}
-C {devices/lab_pin.sym} 4520 0 0 1 {name=l116 lab=VDD}
-C {devices/lab_pin.sym} 4660 50 0 1 {name=l117 lab=db0}
-C {devices/lab_pin.sym} 4600 0 0 0 {name=l118 lab=SAE}
-C {devices/lab_pin.sym} 4660 -50 0 1 {name=l119 lab=VDD}
-C {devices/lab_pin.sym} 4680 0 0 1 {name=l120 lab=VDD}
-C {devices/lab_pin.sym} 4820 50 0 1 {name=l121 lab=oai0}
-C {devices/lab_pin.sym} 4760 0 0 0 {name=l122 lab=oa0}
+C {devices/lab_pin.sym} 4180 -50 0 1 {name=l105 lab=SAE}
+C {devices/lab_pin.sym} 4120 0 0 0 {name=l106 lab=oa0}
+C {devices/lab_pin.sym} 4180 50 0 1 {name=l107 lab=SAE}
+C {devices/lab_pin.sym} 4200 0 0 1 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 4340 -50 0 1 {name=l109 lab=SAE}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=l110 lab=oa0}
+C {devices/lab_pin.sym} 4340 50 0 1 {name=l111 lab=SAE}
+C {devices/lab_pin.sym} 4360 0 0 1 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 4500 -50 0 1 {name=l113 lab=SAE}
+C {devices/lab_pin.sym} 4440 0 0 0 {name=l114 lab=ob0}
+C {devices/lab_pin.sym} 4500 50 0 1 {name=l115 lab=SAE}
+C {devices/lab_pin.sym} 4520 0 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 4660 -50 0 1 {name=l117 lab=SAE}
+C {devices/lab_pin.sym} 4600 0 0 0 {name=l118 lab=ob0}
+C {devices/lab_pin.sym} 4660 50 0 1 {name=l119 lab=SAE}
+C {devices/lab_pin.sym} 4680 0 0 1 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 4820 50 0 1 {name=l121 lab=oa0}
+C {devices/lab_pin.sym} 4760 0 0 0 {name=l122 lab=SAE}
 C {devices/lab_pin.sym} 4820 -50 0 1 {name=l123 lab=VDD}
 C {devices/lab_pin.sym} 4840 0 0 1 {name=l124 lab=VDD}
-C {devices/lab_pin.sym} 4980 -50 0 1 {name=l125 lab=oai0}
-C {devices/lab_pin.sym} 4920 0 0 0 {name=l126 lab=oa0}
-C {devices/lab_pin.sym} 4980 50 0 1 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 5000 0 0 1 {name=l128 lab=VSS}
-C {devices/lab_pin.sym} 5140 50 0 1 {name=l129 lab=obi0}
-C {devices/lab_pin.sym} 5080 0 0 0 {name=l130 lab=ob0}
+C {devices/lab_pin.sym} 4980 50 0 1 {name=l125 lab=ob0}
+C {devices/lab_pin.sym} 4920 0 0 0 {name=l126 lab=SAE}
+C {devices/lab_pin.sym} 4980 -50 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 5000 0 0 1 {name=l128 lab=VDD}
+C {devices/lab_pin.sym} 5140 50 0 1 {name=l129 lab=da0}
+C {devices/lab_pin.sym} 5080 0 0 0 {name=l130 lab=SAE}
 C {devices/lab_pin.sym} 5140 -50 0 1 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 5160 0 0 1 {name=l132 lab=VDD}
-C {devices/lab_pin.sym} 5300 -50 0 1 {name=l133 lab=obi0}
-C {devices/lab_pin.sym} 5240 0 0 0 {name=l134 lab=ob0}
-C {devices/lab_pin.sym} 5300 50 0 1 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 5320 0 0 1 {name=l136 lab=VSS}
-C {devices/lab_pin.sym} 5460 50 0 1 {name=l137 lab=mq0}
-C {devices/lab_pin.sym} 5400 0 0 0 {name=l138 lab=oai0}
+C {devices/lab_pin.sym} 5300 50 0 1 {name=l133 lab=db0}
+C {devices/lab_pin.sym} 5240 0 0 0 {name=l134 lab=SAE}
+C {devices/lab_pin.sym} 5300 -50 0 1 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 5320 0 0 1 {name=l136 lab=VDD}
+C {devices/lab_pin.sym} 5460 50 0 1 {name=l137 lab=oai0}
+C {devices/lab_pin.sym} 5400 0 0 0 {name=l138 lab=oa0}
 C {devices/lab_pin.sym} 5460 -50 0 1 {name=l139 lab=VDD}
 C {devices/lab_pin.sym} 5480 0 0 1 {name=l140 lab=VDD}
-C {devices/lab_pin.sym} 5620 50 0 1 {name=l141 lab=Q0}
-C {devices/lab_pin.sym} 5560 0 0 0 {name=l142 lab=qb0}
-C {devices/lab_pin.sym} 5620 -50 0 1 {name=l143 lab=mq0}
-C {devices/lab_pin.sym} 5640 0 0 1 {name=l144 lab=VDD}
-C {devices/lab_pin.sym} 5780 -50 0 1 {name=l145 lab=Q0}
-C {devices/lab_pin.sym} 5720 0 0 0 {name=l146 lab=oai0}
-C {devices/lab_pin.sym} 5780 50 0 1 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 5800 0 0 1 {name=l148 lab=VSS}
-C {devices/lab_pin.sym} 5940 -50 0 1 {name=l149 lab=Q0}
-C {devices/lab_pin.sym} 5880 0 0 0 {name=l150 lab=qb0}
+C {devices/lab_pin.sym} 5620 -50 0 1 {name=l141 lab=oai0}
+C {devices/lab_pin.sym} 5560 0 0 0 {name=l142 lab=oa0}
+C {devices/lab_pin.sym} 5620 50 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 5640 0 0 1 {name=l144 lab=VSS}
+C {devices/lab_pin.sym} 5780 50 0 1 {name=l145 lab=obi0}
+C {devices/lab_pin.sym} 5720 0 0 0 {name=l146 lab=ob0}
+C {devices/lab_pin.sym} 5780 -50 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 5800 0 0 1 {name=l148 lab=VDD}
+C {devices/lab_pin.sym} 5940 -50 0 1 {name=l149 lab=obi0}
+C {devices/lab_pin.sym} 5880 0 0 0 {name=l150 lab=ob0}
 C {devices/lab_pin.sym} 5940 50 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 5960 0 0 1 {name=l152 lab=VSS}
-C {devices/lab_pin.sym} 6100 50 0 1 {name=l153 lab=mqb0}
-C {devices/lab_pin.sym} 6040 0 0 0 {name=l154 lab=obi0}
+C {devices/lab_pin.sym} 6100 50 0 1 {name=l153 lab=mq0}
+C {devices/lab_pin.sym} 6040 0 0 0 {name=l154 lab=oai0}
 C {devices/lab_pin.sym} 6100 -50 0 1 {name=l155 lab=VDD}
 C {devices/lab_pin.sym} 6120 0 0 1 {name=l156 lab=VDD}
-C {devices/lab_pin.sym} 6260 50 0 1 {name=l157 lab=qb0}
-C {devices/lab_pin.sym} 6200 0 0 0 {name=l158 lab=Q0}
-C {devices/lab_pin.sym} 6260 -50 0 1 {name=l159 lab=mqb0}
+C {devices/lab_pin.sym} 6260 50 0 1 {name=l157 lab=Q0}
+C {devices/lab_pin.sym} 6200 0 0 0 {name=l158 lab=qb0}
+C {devices/lab_pin.sym} 6260 -50 0 1 {name=l159 lab=mq0}
 C {devices/lab_pin.sym} 6280 0 0 1 {name=l160 lab=VDD}
-C {devices/lab_pin.sym} 6420 -50 0 1 {name=l161 lab=qb0}
-C {devices/lab_pin.sym} 6360 0 0 0 {name=l162 lab=obi0}
+C {devices/lab_pin.sym} 6420 -50 0 1 {name=l161 lab=Q0}
+C {devices/lab_pin.sym} 6360 0 0 0 {name=l162 lab=oai0}
 C {devices/lab_pin.sym} 6420 50 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 6440 0 0 1 {name=l164 lab=VSS}
-C {devices/lab_pin.sym} 6580 -50 0 1 {name=l165 lab=qb0}
-C {devices/lab_pin.sym} 6520 0 0 0 {name=l166 lab=Q0}
+C {devices/lab_pin.sym} 6580 -50 0 1 {name=l165 lab=Q0}
+C {devices/lab_pin.sym} 6520 0 0 0 {name=l166 lab=qb0}
 C {devices/lab_pin.sym} 6580 50 0 1 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 6600 0 0 1 {name=l168 lab=VSS}
-C {devices/lab_pin.sym} -300 -40 0 1 {name=l169 lab=da0}
-C {devices/lab_pin.sym} -300 -20 0 1 {name=l170 lab=db0}
-C {devices/lab_pin.sym} -500 -40 0 0 {name=l171 lab=BL0}
-C {devices/lab_pin.sym} -500 -20 0 0 {name=l172 lab=BLB0}
-C {devices/lab_pin.sym} -500 20 0 0 {name=l173 lab=s0}
-C {devices/lab_pin.sym} -500 40 0 0 {name=l174 lab=VSS}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l175 lab=BL1}
-C {devices/lab_pin.sym} -40 600 0 0 {name=l176 lab=BLB1}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l177 lab=VDD}
-C {devices/lab_pin.sym} 40 600 0 1 {name=l178 lab=VDD}
-C {devices/lab_pin.sym} 180 650 0 1 {name=l179 lab=BL1}
-C {devices/lab_pin.sym} 120 600 0 0 {name=l180 lab=PCH_B}
-C {devices/lab_pin.sym} 180 550 0 1 {name=l181 lab=VDD}
-C {devices/lab_pin.sym} 200 600 0 1 {name=l182 lab=VDD}
-C {devices/lab_pin.sym} 340 650 0 1 {name=l183 lab=BL1}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l184 lab=PCH_B}
-C {devices/lab_pin.sym} 340 550 0 1 {name=l185 lab=BLB1}
-C {devices/lab_pin.sym} 360 600 0 1 {name=l186 lab=VDD}
-C {devices/lab_pin.sym} 500 650 0 1 {name=l187 lab=BLB1}
-C {devices/lab_pin.sym} 440 600 0 0 {name=l188 lab=PCH_B}
-C {devices/lab_pin.sym} 500 550 0 1 {name=l189 lab=VDD}
-C {devices/lab_pin.sym} 520 600 0 1 {name=l190 lab=VDD}
-C {devices/lab_pin.sym} 660 650 0 1 {name=l191 lab=BLB1}
-C {devices/lab_pin.sym} 600 600 0 0 {name=l192 lab=BL1}
-C {devices/lab_pin.sym} 660 550 0 1 {name=l193 lab=VDD}
-C {devices/lab_pin.sym} 680 600 0 1 {name=l194 lab=VDD}
-C {devices/lab_pin.sym} 820 650 0 1 {name=l195 lab=dn1}
-C {devices/lab_pin.sym} 760 600 0 0 {name=l196 lab=D1}
-C {devices/lab_pin.sym} 820 550 0 1 {name=l197 lab=VDD}
-C {devices/lab_pin.sym} 840 600 0 1 {name=l198 lab=VDD}
-C {devices/lab_pin.sym} 980 550 0 1 {name=l199 lab=dn1}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l200 lab=D1}
-C {devices/lab_pin.sym} 980 650 0 1 {name=l201 lab=VSS}
-C {devices/lab_pin.sym} 1000 600 0 1 {name=l202 lab=VSS}
-C {devices/lab_pin.sym} 1140 550 0 1 {name=l203 lab=BL1}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l204 lab=WE_EN}
-C {devices/lab_pin.sym} 1140 650 0 1 {name=l205 lab=wa01}
-C {devices/lab_pin.sym} 1160 600 0 1 {name=l206 lab=VSS}
-C {devices/lab_pin.sym} 1300 550 0 1 {name=l207 lab=wa01}
-C {devices/lab_pin.sym} 1240 600 0 0 {name=l208 lab=dn1}
-C {devices/lab_pin.sym} 1300 650 0 1 {name=l209 lab=VSS}
-C {devices/lab_pin.sym} 1320 600 0 1 {name=l210 lab=VSS}
-C {devices/lab_pin.sym} 1460 550 0 1 {name=l211 lab=wa11}
-C {devices/lab_pin.sym} 1400 600 0 0 {name=l212 lab=dn1}
-C {devices/lab_pin.sym} 1460 650 0 1 {name=l213 lab=VSS}
-C {devices/lab_pin.sym} 1480 600 0 1 {name=l214 lab=VSS}
-C {devices/lab_pin.sym} 1620 550 0 1 {name=l215 lab=BL1}
-C {devices/lab_pin.sym} 1560 600 0 0 {name=l216 lab=WE_EN}
-C {devices/lab_pin.sym} 1620 650 0 1 {name=l217 lab=wa11}
-C {devices/lab_pin.sym} 1640 600 0 1 {name=l218 lab=VSS}
-C {devices/lab_pin.sym} 1780 550 0 1 {name=l219 lab=BLB1}
-C {devices/lab_pin.sym} 1720 600 0 0 {name=l220 lab=WE_EN}
-C {devices/lab_pin.sym} 1780 650 0 1 {name=l221 lab=wb01}
-C {devices/lab_pin.sym} 1800 600 0 1 {name=l222 lab=VSS}
-C {devices/lab_pin.sym} 1940 550 0 1 {name=l223 lab=wb01}
-C {devices/lab_pin.sym} 1880 600 0 0 {name=l224 lab=D1}
-C {devices/lab_pin.sym} 1940 650 0 1 {name=l225 lab=VSS}
-C {devices/lab_pin.sym} 1960 600 0 1 {name=l226 lab=VSS}
-C {devices/lab_pin.sym} 2100 550 0 1 {name=l227 lab=wb11}
-C {devices/lab_pin.sym} 2040 600 0 0 {name=l228 lab=D1}
-C {devices/lab_pin.sym} 2100 650 0 1 {name=l229 lab=VSS}
-C {devices/lab_pin.sym} 2120 600 0 1 {name=l230 lab=VSS}
-C {devices/lab_pin.sym} 2260 550 0 1 {name=l231 lab=BLB1}
-C {devices/lab_pin.sym} 2200 600 0 0 {name=l232 lab=WE_EN}
-C {devices/lab_pin.sym} 2260 650 0 1 {name=l233 lab=wb11}
-C {devices/lab_pin.sym} 2280 600 0 1 {name=l234 lab=VSS}
-C {devices/lab_pin.sym} 2420 550 0 1 {name=l235 lab=s1}
-C {devices/lab_pin.sym} 2360 600 0 0 {name=l236 lab=SAE}
-C {devices/lab_pin.sym} 2420 650 0 1 {name=l237 lab=VSS}
-C {devices/lab_pin.sym} 2440 600 0 1 {name=l238 lab=VSS}
-C {devices/lab_pin.sym} 2580 550 0 1 {name=l239 lab=ob1}
-C {devices/lab_pin.sym} 2520 600 0 0 {name=l240 lab=oa1}
-C {devices/lab_pin.sym} 2580 650 0 1 {name=l241 lab=da1}
-C {devices/lab_pin.sym} 2600 600 0 1 {name=l242 lab=VSS}
-C {devices/lab_pin.sym} 2740 550 0 1 {name=l243 lab=ob1}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l244 lab=oa1}
-C {devices/lab_pin.sym} 2740 650 0 1 {name=l245 lab=da1}
-C {devices/lab_pin.sym} 2760 600 0 1 {name=l246 lab=VSS}
-C {devices/lab_pin.sym} 2900 550 0 1 {name=l247 lab=ob1}
-C {devices/lab_pin.sym} 2840 600 0 0 {name=l248 lab=oa1}
-C {devices/lab_pin.sym} 2900 650 0 1 {name=l249 lab=da1}
-C {devices/lab_pin.sym} 2920 600 0 1 {name=l250 lab=VSS}
-C {devices/lab_pin.sym} 3060 550 0 1 {name=l251 lab=oa1}
-C {devices/lab_pin.sym} 3000 600 0 0 {name=l252 lab=ob1}
-C {devices/lab_pin.sym} 3060 650 0 1 {name=l253 lab=db1}
-C {devices/lab_pin.sym} 3080 600 0 1 {name=l254 lab=VSS}
-C {devices/lab_pin.sym} 3220 550 0 1 {name=l255 lab=oa1}
-C {devices/lab_pin.sym} 3160 600 0 0 {name=l256 lab=ob1}
-C {devices/lab_pin.sym} 3220 650 0 1 {name=l257 lab=db1}
-C {devices/lab_pin.sym} 3240 600 0 1 {name=l258 lab=VSS}
-C {devices/lab_pin.sym} 3380 550 0 1 {name=l259 lab=oa1}
-C {devices/lab_pin.sym} 3320 600 0 0 {name=l260 lab=ob1}
-C {devices/lab_pin.sym} 3380 650 0 1 {name=l261 lab=db1}
-C {devices/lab_pin.sym} 3400 600 0 1 {name=l262 lab=VSS}
-C {devices/lab_pin.sym} 3540 650 0 1 {name=l263 lab=ob1}
-C {devices/lab_pin.sym} 3480 600 0 0 {name=l264 lab=oa1}
-C {devices/lab_pin.sym} 3540 550 0 1 {name=l265 lab=VDD}
-C {devices/lab_pin.sym} 3560 600 0 1 {name=l266 lab=VDD}
-C {devices/lab_pin.sym} 3700 650 0 1 {name=l267 lab=ob1}
-C {devices/lab_pin.sym} 3640 600 0 0 {name=l268 lab=oa1}
-C {devices/lab_pin.sym} 3700 550 0 1 {name=l269 lab=VDD}
-C {devices/lab_pin.sym} 3720 600 0 1 {name=l270 lab=VDD}
-C {devices/lab_pin.sym} 3860 650 0 1 {name=l271 lab=oa1}
-C {devices/lab_pin.sym} 3800 600 0 0 {name=l272 lab=ob1}
-C {devices/lab_pin.sym} 3860 550 0 1 {name=l273 lab=VDD}
-C {devices/lab_pin.sym} 3880 600 0 1 {name=l274 lab=VDD}
-C {devices/lab_pin.sym} 4020 650 0 1 {name=l275 lab=oa1}
-C {devices/lab_pin.sym} 3960 600 0 0 {name=l276 lab=ob1}
-C {devices/lab_pin.sym} 4020 550 0 1 {name=l277 lab=VDD}
-C {devices/lab_pin.sym} 4040 600 0 1 {name=l278 lab=VDD}
-C {devices/lab_pin.sym} 4180 650 0 1 {name=l279 lab=oa1}
-C {devices/lab_pin.sym} 4120 600 0 0 {name=l280 lab=SAE}
-C {devices/lab_pin.sym} 4180 550 0 1 {name=l281 lab=VDD}
-C {devices/lab_pin.sym} 4200 600 0 1 {name=l282 lab=VDD}
-C {devices/lab_pin.sym} 4340 650 0 1 {name=l283 lab=ob1}
-C {devices/lab_pin.sym} 4280 600 0 0 {name=l284 lab=SAE}
-C {devices/lab_pin.sym} 4340 550 0 1 {name=l285 lab=VDD}
-C {devices/lab_pin.sym} 4360 600 0 1 {name=l286 lab=VDD}
-C {devices/lab_pin.sym} 4500 650 0 1 {name=l287 lab=da1}
-C {devices/lab_pin.sym} 4440 600 0 0 {name=l288 lab=SAE}
-C {devices/lab_pin.sym} 4500 550 0 1 {name=l289 lab=VDD}
-C {devices/lab_pin.sym} 4520 600 0 1 {name=l290 lab=VDD}
-C {devices/lab_pin.sym} 4660 650 0 1 {name=l291 lab=db1}
-C {devices/lab_pin.sym} 4600 600 0 0 {name=l292 lab=SAE}
-C {devices/lab_pin.sym} 4660 550 0 1 {name=l293 lab=VDD}
-C {devices/lab_pin.sym} 4680 600 0 1 {name=l294 lab=VDD}
-C {devices/lab_pin.sym} 4820 650 0 1 {name=l295 lab=oai1}
-C {devices/lab_pin.sym} 4760 600 0 0 {name=l296 lab=oa1}
-C {devices/lab_pin.sym} 4820 550 0 1 {name=l297 lab=VDD}
-C {devices/lab_pin.sym} 4840 600 0 1 {name=l298 lab=VDD}
-C {devices/lab_pin.sym} 4980 550 0 1 {name=l299 lab=oai1}
-C {devices/lab_pin.sym} 4920 600 0 0 {name=l300 lab=oa1}
-C {devices/lab_pin.sym} 4980 650 0 1 {name=l301 lab=VSS}
-C {devices/lab_pin.sym} 5000 600 0 1 {name=l302 lab=VSS}
-C {devices/lab_pin.sym} 5140 650 0 1 {name=l303 lab=obi1}
-C {devices/lab_pin.sym} 5080 600 0 0 {name=l304 lab=ob1}
-C {devices/lab_pin.sym} 5140 550 0 1 {name=l305 lab=VDD}
-C {devices/lab_pin.sym} 5160 600 0 1 {name=l306 lab=VDD}
-C {devices/lab_pin.sym} 5300 550 0 1 {name=l307 lab=obi1}
-C {devices/lab_pin.sym} 5240 600 0 0 {name=l308 lab=ob1}
-C {devices/lab_pin.sym} 5300 650 0 1 {name=l309 lab=VSS}
-C {devices/lab_pin.sym} 5320 600 0 1 {name=l310 lab=VSS}
-C {devices/lab_pin.sym} 5460 650 0 1 {name=l311 lab=mq1}
-C {devices/lab_pin.sym} 5400 600 0 0 {name=l312 lab=oai1}
-C {devices/lab_pin.sym} 5460 550 0 1 {name=l313 lab=VDD}
-C {devices/lab_pin.sym} 5480 600 0 1 {name=l314 lab=VDD}
-C {devices/lab_pin.sym} 5620 650 0 1 {name=l315 lab=Q1}
-C {devices/lab_pin.sym} 5560 600 0 0 {name=l316 lab=qb1}
-C {devices/lab_pin.sym} 5620 550 0 1 {name=l317 lab=mq1}
-C {devices/lab_pin.sym} 5640 600 0 1 {name=l318 lab=VDD}
-C {devices/lab_pin.sym} 5780 550 0 1 {name=l319 lab=Q1}
-C {devices/lab_pin.sym} 5720 600 0 0 {name=l320 lab=oai1}
-C {devices/lab_pin.sym} 5780 650 0 1 {name=l321 lab=VSS}
-C {devices/lab_pin.sym} 5800 600 0 1 {name=l322 lab=VSS}
-C {devices/lab_pin.sym} 5940 550 0 1 {name=l323 lab=Q1}
-C {devices/lab_pin.sym} 5880 600 0 0 {name=l324 lab=qb1}
-C {devices/lab_pin.sym} 5940 650 0 1 {name=l325 lab=VSS}
-C {devices/lab_pin.sym} 5960 600 0 1 {name=l326 lab=VSS}
-C {devices/lab_pin.sym} 6100 650 0 1 {name=l327 lab=mqb1}
-C {devices/lab_pin.sym} 6040 600 0 0 {name=l328 lab=obi1}
-C {devices/lab_pin.sym} 6100 550 0 1 {name=l329 lab=VDD}
-C {devices/lab_pin.sym} 6120 600 0 1 {name=l330 lab=VDD}
-C {devices/lab_pin.sym} 6260 650 0 1 {name=l331 lab=qb1}
-C {devices/lab_pin.sym} 6200 600 0 0 {name=l332 lab=Q1}
-C {devices/lab_pin.sym} 6260 550 0 1 {name=l333 lab=mqb1}
-C {devices/lab_pin.sym} 6280 600 0 1 {name=l334 lab=VDD}
-C {devices/lab_pin.sym} 6420 550 0 1 {name=l335 lab=qb1}
-C {devices/lab_pin.sym} 6360 600 0 0 {name=l336 lab=obi1}
-C {devices/lab_pin.sym} 6420 650 0 1 {name=l337 lab=VSS}
-C {devices/lab_pin.sym} 6440 600 0 1 {name=l338 lab=VSS}
-C {devices/lab_pin.sym} 6580 550 0 1 {name=l339 lab=qb1}
-C {devices/lab_pin.sym} 6520 600 0 0 {name=l340 lab=Q1}
-C {devices/lab_pin.sym} 6580 650 0 1 {name=l341 lab=VSS}
-C {devices/lab_pin.sym} 6600 600 0 1 {name=l342 lab=VSS}
-C {devices/lab_pin.sym} -300 560 0 1 {name=l343 lab=da1}
-C {devices/lab_pin.sym} -300 580 0 1 {name=l344 lab=db1}
-C {devices/lab_pin.sym} -500 560 0 0 {name=l345 lab=BL1}
-C {devices/lab_pin.sym} -500 580 0 0 {name=l346 lab=BLB1}
-C {devices/lab_pin.sym} -500 620 0 0 {name=l347 lab=s1}
-C {devices/lab_pin.sym} -500 640 0 0 {name=l348 lab=VSS}
+C {devices/lab_pin.sym} 6740 50 0 1 {name=l169 lab=mqb0}
+C {devices/lab_pin.sym} 6680 0 0 0 {name=l170 lab=obi0}
+C {devices/lab_pin.sym} 6740 -50 0 1 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 6760 0 0 1 {name=l172 lab=VDD}
+C {devices/lab_pin.sym} 6900 50 0 1 {name=l173 lab=qb0}
+C {devices/lab_pin.sym} 6840 0 0 0 {name=l174 lab=Q0}
+C {devices/lab_pin.sym} 6900 -50 0 1 {name=l175 lab=mqb0}
+C {devices/lab_pin.sym} 6920 0 0 1 {name=l176 lab=VDD}
+C {devices/lab_pin.sym} 7060 -50 0 1 {name=l177 lab=qb0}
+C {devices/lab_pin.sym} 7000 0 0 0 {name=l178 lab=obi0}
+C {devices/lab_pin.sym} 7060 50 0 1 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 7080 0 0 1 {name=l180 lab=VSS}
+C {devices/lab_pin.sym} 7220 -50 0 1 {name=l181 lab=qb0}
+C {devices/lab_pin.sym} 7160 0 0 0 {name=l182 lab=Q0}
+C {devices/lab_pin.sym} 7220 50 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 7240 0 0 1 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} -300 -40 0 1 {name=l185 lab=da0}
+C {devices/lab_pin.sym} -300 -20 0 1 {name=l186 lab=db0}
+C {devices/lab_pin.sym} -500 -40 0 0 {name=l187 lab=BL0}
+C {devices/lab_pin.sym} -500 -20 0 0 {name=l188 lab=BLB0}
+C {devices/lab_pin.sym} -500 20 0 0 {name=l189 lab=s0}
+C {devices/lab_pin.sym} -500 40 0 0 {name=l190 lab=VSS}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l191 lab=BL1}
+C {devices/lab_pin.sym} -40 600 0 0 {name=l192 lab=BLB1}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l193 lab=VDD}
+C {devices/lab_pin.sym} 40 600 0 1 {name=l194 lab=VDD}
+C {devices/lab_pin.sym} 180 650 0 1 {name=l195 lab=BL1}
+C {devices/lab_pin.sym} 120 600 0 0 {name=l196 lab=PCH_B}
+C {devices/lab_pin.sym} 180 550 0 1 {name=l197 lab=VDD}
+C {devices/lab_pin.sym} 200 600 0 1 {name=l198 lab=VDD}
+C {devices/lab_pin.sym} 340 650 0 1 {name=l199 lab=BL1}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l200 lab=PCH_B}
+C {devices/lab_pin.sym} 340 550 0 1 {name=l201 lab=BLB1}
+C {devices/lab_pin.sym} 360 600 0 1 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} 500 650 0 1 {name=l203 lab=BLB1}
+C {devices/lab_pin.sym} 440 600 0 0 {name=l204 lab=PCH_B}
+C {devices/lab_pin.sym} 500 550 0 1 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 520 600 0 1 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 660 650 0 1 {name=l207 lab=BLB1}
+C {devices/lab_pin.sym} 600 600 0 0 {name=l208 lab=BL1}
+C {devices/lab_pin.sym} 660 550 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 680 600 0 1 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} 820 650 0 1 {name=l211 lab=dn1}
+C {devices/lab_pin.sym} 760 600 0 0 {name=l212 lab=D1}
+C {devices/lab_pin.sym} 820 550 0 1 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 840 600 0 1 {name=l214 lab=VDD}
+C {devices/lab_pin.sym} 980 550 0 1 {name=l215 lab=dn1}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l216 lab=D1}
+C {devices/lab_pin.sym} 980 650 0 1 {name=l217 lab=VSS}
+C {devices/lab_pin.sym} 1000 600 0 1 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 1140 550 0 1 {name=l219 lab=BL1}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l220 lab=WE_EN}
+C {devices/lab_pin.sym} 1140 650 0 1 {name=l221 lab=wa01}
+C {devices/lab_pin.sym} 1160 600 0 1 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 1300 550 0 1 {name=l223 lab=wa01}
+C {devices/lab_pin.sym} 1240 600 0 0 {name=l224 lab=dn1}
+C {devices/lab_pin.sym} 1300 650 0 1 {name=l225 lab=VSS}
+C {devices/lab_pin.sym} 1320 600 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 1460 550 0 1 {name=l227 lab=wa11}
+C {devices/lab_pin.sym} 1400 600 0 0 {name=l228 lab=dn1}
+C {devices/lab_pin.sym} 1460 650 0 1 {name=l229 lab=VSS}
+C {devices/lab_pin.sym} 1480 600 0 1 {name=l230 lab=VSS}
+C {devices/lab_pin.sym} 1620 550 0 1 {name=l231 lab=BL1}
+C {devices/lab_pin.sym} 1560 600 0 0 {name=l232 lab=WE_EN}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l233 lab=wa11}
+C {devices/lab_pin.sym} 1640 600 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1780 550 0 1 {name=l235 lab=BLB1}
+C {devices/lab_pin.sym} 1720 600 0 0 {name=l236 lab=WE_EN}
+C {devices/lab_pin.sym} 1780 650 0 1 {name=l237 lab=wb01}
+C {devices/lab_pin.sym} 1800 600 0 1 {name=l238 lab=VSS}
+C {devices/lab_pin.sym} 1940 550 0 1 {name=l239 lab=wb01}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l240 lab=D1}
+C {devices/lab_pin.sym} 1940 650 0 1 {name=l241 lab=VSS}
+C {devices/lab_pin.sym} 1960 600 0 1 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 2100 550 0 1 {name=l243 lab=wb11}
+C {devices/lab_pin.sym} 2040 600 0 0 {name=l244 lab=D1}
+C {devices/lab_pin.sym} 2100 650 0 1 {name=l245 lab=VSS}
+C {devices/lab_pin.sym} 2120 600 0 1 {name=l246 lab=VSS}
+C {devices/lab_pin.sym} 2260 550 0 1 {name=l247 lab=BLB1}
+C {devices/lab_pin.sym} 2200 600 0 0 {name=l248 lab=WE_EN}
+C {devices/lab_pin.sym} 2260 650 0 1 {name=l249 lab=wb11}
+C {devices/lab_pin.sym} 2280 600 0 1 {name=l250 lab=VSS}
+C {devices/lab_pin.sym} 2420 550 0 1 {name=l251 lab=s1}
+C {devices/lab_pin.sym} 2360 600 0 0 {name=l252 lab=SAE}
+C {devices/lab_pin.sym} 2420 650 0 1 {name=l253 lab=VSS}
+C {devices/lab_pin.sym} 2440 600 0 1 {name=l254 lab=VSS}
+C {devices/lab_pin.sym} 2580 550 0 1 {name=l255 lab=ob1}
+C {devices/lab_pin.sym} 2520 600 0 0 {name=l256 lab=oa1}
+C {devices/lab_pin.sym} 2580 650 0 1 {name=l257 lab=da1}
+C {devices/lab_pin.sym} 2600 600 0 1 {name=l258 lab=VSS}
+C {devices/lab_pin.sym} 2740 550 0 1 {name=l259 lab=ob1}
+C {devices/lab_pin.sym} 2680 600 0 0 {name=l260 lab=oa1}
+C {devices/lab_pin.sym} 2740 650 0 1 {name=l261 lab=da1}
+C {devices/lab_pin.sym} 2760 600 0 1 {name=l262 lab=VSS}
+C {devices/lab_pin.sym} 2900 550 0 1 {name=l263 lab=ob1}
+C {devices/lab_pin.sym} 2840 600 0 0 {name=l264 lab=oa1}
+C {devices/lab_pin.sym} 2900 650 0 1 {name=l265 lab=da1}
+C {devices/lab_pin.sym} 2920 600 0 1 {name=l266 lab=VSS}
+C {devices/lab_pin.sym} 3060 550 0 1 {name=l267 lab=oa1}
+C {devices/lab_pin.sym} 3000 600 0 0 {name=l268 lab=ob1}
+C {devices/lab_pin.sym} 3060 650 0 1 {name=l269 lab=db1}
+C {devices/lab_pin.sym} 3080 600 0 1 {name=l270 lab=VSS}
+C {devices/lab_pin.sym} 3220 550 0 1 {name=l271 lab=oa1}
+C {devices/lab_pin.sym} 3160 600 0 0 {name=l272 lab=ob1}
+C {devices/lab_pin.sym} 3220 650 0 1 {name=l273 lab=db1}
+C {devices/lab_pin.sym} 3240 600 0 1 {name=l274 lab=VSS}
+C {devices/lab_pin.sym} 3380 550 0 1 {name=l275 lab=oa1}
+C {devices/lab_pin.sym} 3320 600 0 0 {name=l276 lab=ob1}
+C {devices/lab_pin.sym} 3380 650 0 1 {name=l277 lab=db1}
+C {devices/lab_pin.sym} 3400 600 0 1 {name=l278 lab=VSS}
+C {devices/lab_pin.sym} 3540 650 0 1 {name=l279 lab=ob1}
+C {devices/lab_pin.sym} 3480 600 0 0 {name=l280 lab=oa1}
+C {devices/lab_pin.sym} 3540 550 0 1 {name=l281 lab=VDD}
+C {devices/lab_pin.sym} 3560 600 0 1 {name=l282 lab=VDD}
+C {devices/lab_pin.sym} 3700 650 0 1 {name=l283 lab=ob1}
+C {devices/lab_pin.sym} 3640 600 0 0 {name=l284 lab=oa1}
+C {devices/lab_pin.sym} 3700 550 0 1 {name=l285 lab=VDD}
+C {devices/lab_pin.sym} 3720 600 0 1 {name=l286 lab=VDD}
+C {devices/lab_pin.sym} 3860 650 0 1 {name=l287 lab=oa1}
+C {devices/lab_pin.sym} 3800 600 0 0 {name=l288 lab=ob1}
+C {devices/lab_pin.sym} 3860 550 0 1 {name=l289 lab=VDD}
+C {devices/lab_pin.sym} 3880 600 0 1 {name=l290 lab=VDD}
+C {devices/lab_pin.sym} 4020 650 0 1 {name=l291 lab=oa1}
+C {devices/lab_pin.sym} 3960 600 0 0 {name=l292 lab=ob1}
+C {devices/lab_pin.sym} 4020 550 0 1 {name=l293 lab=VDD}
+C {devices/lab_pin.sym} 4040 600 0 1 {name=l294 lab=VDD}
+C {devices/lab_pin.sym} 4180 550 0 1 {name=l295 lab=SAE}
+C {devices/lab_pin.sym} 4120 600 0 0 {name=l296 lab=oa1}
+C {devices/lab_pin.sym} 4180 650 0 1 {name=l297 lab=SAE}
+C {devices/lab_pin.sym} 4200 600 0 1 {name=l298 lab=VSS}
+C {devices/lab_pin.sym} 4340 550 0 1 {name=l299 lab=SAE}
+C {devices/lab_pin.sym} 4280 600 0 0 {name=l300 lab=oa1}
+C {devices/lab_pin.sym} 4340 650 0 1 {name=l301 lab=SAE}
+C {devices/lab_pin.sym} 4360 600 0 1 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 4500 550 0 1 {name=l303 lab=SAE}
+C {devices/lab_pin.sym} 4440 600 0 0 {name=l304 lab=ob1}
+C {devices/lab_pin.sym} 4500 650 0 1 {name=l305 lab=SAE}
+C {devices/lab_pin.sym} 4520 600 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 4660 550 0 1 {name=l307 lab=SAE}
+C {devices/lab_pin.sym} 4600 600 0 0 {name=l308 lab=ob1}
+C {devices/lab_pin.sym} 4660 650 0 1 {name=l309 lab=SAE}
+C {devices/lab_pin.sym} 4680 600 0 1 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 4820 650 0 1 {name=l311 lab=oa1}
+C {devices/lab_pin.sym} 4760 600 0 0 {name=l312 lab=SAE}
+C {devices/lab_pin.sym} 4820 550 0 1 {name=l313 lab=VDD}
+C {devices/lab_pin.sym} 4840 600 0 1 {name=l314 lab=VDD}
+C {devices/lab_pin.sym} 4980 650 0 1 {name=l315 lab=ob1}
+C {devices/lab_pin.sym} 4920 600 0 0 {name=l316 lab=SAE}
+C {devices/lab_pin.sym} 4980 550 0 1 {name=l317 lab=VDD}
+C {devices/lab_pin.sym} 5000 600 0 1 {name=l318 lab=VDD}
+C {devices/lab_pin.sym} 5140 650 0 1 {name=l319 lab=da1}
+C {devices/lab_pin.sym} 5080 600 0 0 {name=l320 lab=SAE}
+C {devices/lab_pin.sym} 5140 550 0 1 {name=l321 lab=VDD}
+C {devices/lab_pin.sym} 5160 600 0 1 {name=l322 lab=VDD}
+C {devices/lab_pin.sym} 5300 650 0 1 {name=l323 lab=db1}
+C {devices/lab_pin.sym} 5240 600 0 0 {name=l324 lab=SAE}
+C {devices/lab_pin.sym} 5300 550 0 1 {name=l325 lab=VDD}
+C {devices/lab_pin.sym} 5320 600 0 1 {name=l326 lab=VDD}
+C {devices/lab_pin.sym} 5460 650 0 1 {name=l327 lab=oai1}
+C {devices/lab_pin.sym} 5400 600 0 0 {name=l328 lab=oa1}
+C {devices/lab_pin.sym} 5460 550 0 1 {name=l329 lab=VDD}
+C {devices/lab_pin.sym} 5480 600 0 1 {name=l330 lab=VDD}
+C {devices/lab_pin.sym} 5620 550 0 1 {name=l331 lab=oai1}
+C {devices/lab_pin.sym} 5560 600 0 0 {name=l332 lab=oa1}
+C {devices/lab_pin.sym} 5620 650 0 1 {name=l333 lab=VSS}
+C {devices/lab_pin.sym} 5640 600 0 1 {name=l334 lab=VSS}
+C {devices/lab_pin.sym} 5780 650 0 1 {name=l335 lab=obi1}
+C {devices/lab_pin.sym} 5720 600 0 0 {name=l336 lab=ob1}
+C {devices/lab_pin.sym} 5780 550 0 1 {name=l337 lab=VDD}
+C {devices/lab_pin.sym} 5800 600 0 1 {name=l338 lab=VDD}
+C {devices/lab_pin.sym} 5940 550 0 1 {name=l339 lab=obi1}
+C {devices/lab_pin.sym} 5880 600 0 0 {name=l340 lab=ob1}
+C {devices/lab_pin.sym} 5940 650 0 1 {name=l341 lab=VSS}
+C {devices/lab_pin.sym} 5960 600 0 1 {name=l342 lab=VSS}
+C {devices/lab_pin.sym} 6100 650 0 1 {name=l343 lab=mq1}
+C {devices/lab_pin.sym} 6040 600 0 0 {name=l344 lab=oai1}
+C {devices/lab_pin.sym} 6100 550 0 1 {name=l345 lab=VDD}
+C {devices/lab_pin.sym} 6120 600 0 1 {name=l346 lab=VDD}
+C {devices/lab_pin.sym} 6260 650 0 1 {name=l347 lab=Q1}
+C {devices/lab_pin.sym} 6200 600 0 0 {name=l348 lab=qb1}
+C {devices/lab_pin.sym} 6260 550 0 1 {name=l349 lab=mq1}
+C {devices/lab_pin.sym} 6280 600 0 1 {name=l350 lab=VDD}
+C {devices/lab_pin.sym} 6420 550 0 1 {name=l351 lab=Q1}
+C {devices/lab_pin.sym} 6360 600 0 0 {name=l352 lab=oai1}
+C {devices/lab_pin.sym} 6420 650 0 1 {name=l353 lab=VSS}
+C {devices/lab_pin.sym} 6440 600 0 1 {name=l354 lab=VSS}
+C {devices/lab_pin.sym} 6580 550 0 1 {name=l355 lab=Q1}
+C {devices/lab_pin.sym} 6520 600 0 0 {name=l356 lab=qb1}
+C {devices/lab_pin.sym} 6580 650 0 1 {name=l357 lab=VSS}
+C {devices/lab_pin.sym} 6600 600 0 1 {name=l358 lab=VSS}
+C {devices/lab_pin.sym} 6740 650 0 1 {name=l359 lab=mqb1}
+C {devices/lab_pin.sym} 6680 600 0 0 {name=l360 lab=obi1}
+C {devices/lab_pin.sym} 6740 550 0 1 {name=l361 lab=VDD}
+C {devices/lab_pin.sym} 6760 600 0 1 {name=l362 lab=VDD}
+C {devices/lab_pin.sym} 6900 650 0 1 {name=l363 lab=qb1}
+C {devices/lab_pin.sym} 6840 600 0 0 {name=l364 lab=Q1}
+C {devices/lab_pin.sym} 6900 550 0 1 {name=l365 lab=mqb1}
+C {devices/lab_pin.sym} 6920 600 0 1 {name=l366 lab=VDD}
+C {devices/lab_pin.sym} 7060 550 0 1 {name=l367 lab=qb1}
+C {devices/lab_pin.sym} 7000 600 0 0 {name=l368 lab=obi1}
+C {devices/lab_pin.sym} 7060 650 0 1 {name=l369 lab=VSS}
+C {devices/lab_pin.sym} 7080 600 0 1 {name=l370 lab=VSS}
+C {devices/lab_pin.sym} 7220 550 0 1 {name=l371 lab=qb1}
+C {devices/lab_pin.sym} 7160 600 0 0 {name=l372 lab=Q1}
+C {devices/lab_pin.sym} 7220 650 0 1 {name=l373 lab=VSS}
+C {devices/lab_pin.sym} 7240 600 0 1 {name=l374 lab=VSS}
+C {devices/lab_pin.sym} -300 560 0 1 {name=l375 lab=da1}
+C {devices/lab_pin.sym} -300 580 0 1 {name=l376 lab=db1}
+C {devices/lab_pin.sym} -500 560 0 0 {name=l377 lab=BL1}
+C {devices/lab_pin.sym} -500 580 0 0 {name=l378 lab=BLB1}
+C {devices/lab_pin.sym} -500 620 0 0 {name=l379 lab=s1}
+C {devices/lab_pin.sym} -500 640 0 0 {name=l380 lab=VSS}
 C {devices/iopin.sym} -800 -180 0 1 {name=p1 lab=BL0}
 C {devices/iopin.sym} -800 -160 0 1 {name=p2 lab=BL1}
 C {devices/iopin.sym} -800 -140 0 1 {name=p3 lab=BLB0}

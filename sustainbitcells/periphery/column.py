@@ -66,6 +66,13 @@ DEVICES = (
     *(Fet(f"NB{k}", "nfet", "oa{c}", "ob{c}", "db{c}", FINGER, 0.35) for k in range(3)),
     *(Fet(f"PA{k}", "pfet", "ob{c}", "oa{c}", "VDD", FINGER, 1.0) for k in range(2)),
     *(Fet(f"PB{k}", "pfet", "oa{c}", "ob{c}", "VDD", FINGER, 1.0) for k in range(2)),
+    # Kick capacitors: the channel on SAE and the gate on a latch node. When
+    # SAE rises the channel charge lifts both nodes above VDD, so that the
+    # pair's drains fall further before the cross-coupled devices decide.
+    # On the extracted slice at ss and -40 C this took the offset's sigma
+    # from 7.8 to 4.2 mV; a plain capacitor to VDD of the same size did not.
+    *(Fet(f"KA{k}", "nfet", "SAE", "oa{c}", "SAE", FINGER, 0.84) for k in range(2)),
+    *(Fet(f"KB{k}", "nfet", "SAE", "ob{c}", "SAE", FINGER, 0.84) for k in range(2)),
     Fet("ROA", "pfet", "oa{c}", "SAE", "VDD", FINGER, 0.5),
     Fet("ROB", "pfet", "ob{c}", "SAE", "VDD", FINGER, 0.5),
     Fet("RDA", "pfet", "da{c}", "SAE", "VDD", FINGER, 0.5),

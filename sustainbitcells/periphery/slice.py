@@ -354,7 +354,14 @@ class Latch:
         nb = rows.add(self.chain_b("nfet", y - pitch, ["db", "oa", "db", "oa"], [Gate("ob", 0.35, 1)] * 3))
         marks["da_top"] = marks["db_top"] = 0.0
         marks["oa_top"] = na.gate_y[0]
-        y = nb.bottom - rule.NDIFF_TO_NWELL - rule.NWELL_ENCLOSE_PDIFF - 0.05
+        y = nb.bottom - 0.4
+
+        # kick capacitors, their channels on the sense enable buses
+        kick = rows.add(self.chain_a("nfet", y, ["SAE", "SAE", "SAE"], [Gate("oa", 0.84, 1)] * 2),
+                        strips={index: "SAE_A" for index in range(3)})
+        rows.add(self.chain_b("nfet", y, ["SAE", "SAE", "SAE"], [Gate("ob", 0.84, 1)] * 2),
+                 strips={index: "SAE_B" for index in range(3)})
+        y = kick.bottom - rule.NDIFF_TO_NWELL - rule.NWELL_ENCLOSE_PDIFF - 0.05
         nwell_top = y + rule.NWELL_ENCLOSE_PDIFF
 
         # resets of both latch nodes and both pair drains
@@ -453,7 +460,7 @@ class Latch:
 PAIR_GATE_VIA = 10.7                      # height in the pair cell of the vias onto its gate buses
 PAIR_DRAIN_VIA = 0.95                     # and onto its drain and source straps
 PAIR_GAP = 0.3
-LANDING = 0.5                             # metal 3 under a stacked via2 and via3, for met3.6's least area
+LANDING_LONG = 0.75                       # metal 3 under a stacked via2 and via3, long enough for met3.6's least area
 
 
 def copy(source, target, dy, mirror_width=None):
@@ -469,10 +476,19 @@ def draw_slice(slice_):
     yb = placed["VSS"] - RAIL / 2
     ga = s.gate_x()
     gb = f.mirror(ga)
-    pass_b, pass_a = rule.snap(0.45), f.mirror(0.45)
-    d_track = (rule.snap(1.45), f.mirror(1.45))
+    middle = rule.snap(f.width / 2)
 
-    # column 0's bitlines down to its pair, column 1's up to metal 3 over it
+    # Metal 4 carries column 1's bitlines over column 0's pair and latch, and
+    # both data inputs up from the bottom; metal 3 carries sense enable down
+    # both edges, one output down the middle and the other beside it. Each
+    # moving line passes over both sides of a latch alike, never over one
+    # side's nodes alone.
+    pass_b, pass_a = rule.snap(0.45), f.mirror(0.45)
+    d_track = (rule.snap(1.6), f.mirror(1.6))
+    sae_x = (rule.snap(route.M3_WIDTH), f.mirror(route.M3_WIDTH))
+    land_x = (rule.snap(0.96), f.mirror(0.96))
+
+    # column 0's bitlines down to its pair, column 1's up to metal 4 over it
     y_j0, y_j1, y_j2 = yb - 0.5, yb - 1.1, yb - 1.7
     y_d = (yb - 2.45, yb - 3.35)
     pair0_top = yb - 3.9
@@ -488,22 +504,18 @@ def draw_slice(slice_):
     route.vline(work, "m2", gb, y_j1, pair0 + PAIR_GATE_VIA, rule.M2_WIDTH)
     route.via1(work, gb, pair0 + PAIR_GATE_VIA)
     bl1, blb1 = f.mirror(bl), f.mirror(blb)
-    route.vline(work, "m2", bl1, 0.0, y_j0, rule.M2_WIDTH)
-    route.via2(work, bl1, y_j0)
-    route.hline(work, "m3", bl1, pass_a + route.M3_WIDTH / 2, y_j0, route.VIA2_PAD_M3)
-    route.vline(work, "m2", blb1, 0.0, y_j2, rule.M2_WIDTH)
-    route.via2(work, blb1, y_j2)
-    route.hline(work, "m3", blb1, pass_b - route.M3_WIDTH / 2, y_j2, route.VIA2_PAD_M3)
+    for x, y, track in ((bl1, y_j0, pass_a), (blb1, y_j2, pass_b)):
+        route.vline(work, "m2", x, 0.0, y, rule.M2_WIDTH)
+        up_to_m4(work, x, y, m3_long_x=True)
+        outward = 1 if track > x else -1
+        route.hline(work, "m4", x, track + outward * route.M4_WIDTH / 2, y, route.VIA3_PAD_M4)
 
     to_bottom = []
 
     # data inputs: metal 4 from the bottom, down to metal 2 at each column's data line
-    for column, (x_line, x_track, y_land) in enumerate(((f.right, d_track[0], y_d[0]),
-                                                         (f.mirror(f.right), d_track[1], y_d[1]))):
+    for x_line, x_track, y_land in ((f.right, d_track[0], y_d[0]), (f.mirror(f.right), d_track[1], y_d[1])):
         route.vline(work, "m2", x_line, placed["d_top"], y_land, rule.M2_WIDTH)
-        route.via2(work, x_line, y_land)
-        route.via3(work, x_line, y_land)
-        work.centred("m3", x_line, y_land, LANDING, LANDING)
+        up_to_m4(work, x_line, y_land, m3_long_x=True)
         outward = 1 if x_track > x_line else -1
         route.hline(work, "m4", x_line, x_track + outward * route.M4_WIDTH / 2, y_land, route.VIA3_PAD_M4)
         to_bottom.append(("m4", x_track, y_land + route.VIA3_PAD_M4 / 2, route.M4_WIDTH))
@@ -516,6 +528,7 @@ def draw_slice(slice_):
     # column 0: latch under pair 0, then pair 1 and column 1's latch, mirrored
     bottoms = {}
     pair_top = pair0_top
+    latch = Latch(s)
     for column in (0, 1):
         base = pair_top - s.pair.cell_height
         mirror = f.width if column else None
@@ -530,46 +543,64 @@ def draw_slice(slice_):
 
         # the latch, drawn for column 0 and mirrored for column 1
         piece = Layout("latch", f.width, 1)
-        marks = Latch(s).draw(piece)
+        marks = latch.draw(piece)
         copy(piece, work, latch_top, mirror)
-        route.vline(work, "m1", lx(Latch(s).tail_vss_x), latch_top + 0.2, base + 0.3, route.M1_PAD)
+        route.vline(work, "m1", lx(latch.tail_vss_x), latch_top + 0.2, base + 0.3, route.M1_PAD)
         bottoms[column] = {name: latch_top + value for name, value in marks.items()}
 
-        # output: a via stack off the latch's output bus to metal 3
-        q_x = lx(Latch(s).a["da"])
-        q_y = latch_top + marks["q_end"]
-        route.via2(work, q_x, q_y)
-        to_bottom.append(("m3", q_x, q_y, route.M3_WIDTH))
-
         if column == 0:
-            # column 1's bitlines off metal 3 and onto pair 1's gate buses
+            # output 0 off its bus to the middle, where it passes over both sides of latch 1 alike
+            q_y = latch_top + marks["q_top"]
+            route.hline(work, "m2", latch.a["da"], middle, q_y, route.VIA2)
+            route.via2(work, middle, q_y, long_x=True)
+            to_bottom.append(("m3", middle, q_y, route.M3_WIDTH))
+
+            # column 1's bitlines off metal 4 and onto pair 1's gate buses
             pair_top = latch_top + marks["bottom"] - 1.2
             land = pair_top + 0.6
             next_base = pair_top - s.pair.cell_height
-            for track, target in ((pass_b, ga), (pass_a, gb)):
-                route.via2(work, track, land, long_x=True)
-                route.hline(work, "m2", track, target, land, route.VIA2)
+            for track, x, target in ((pass_b, land_x[0], ga), (pass_a, land_x[1], gb)):
+                inward = 1 if x > track else -1
+                route.hline(work, "m4", track - inward * route.M4_WIDTH / 2, x, land, route.VIA3_PAD_M4)
+                up_to_m4(work, x, land, m2_long_x=True)
+                route.hline(work, "m2", x, target, land, route.VIA2)
                 route.vline(work, "m2", target, land, next_base + PAIR_GATE_VIA, rule.M2_WIDTH)
                 route.via1(work, target, next_base + PAIR_GATE_VIA)
-            route.vline(work, "m3", pass_b, y_j2 + route.VIA2_PAD_M3 / 2, land, route.M3_WIDTH)
-            route.vline(work, "m3", pass_a, y_j0 + route.VIA2_PAD_M3 / 2, land, route.M3_WIDTH)
+            route.vline(work, "m4", pass_b, y_j2, land, route.M4_WIDTH)
+            route.vline(work, "m4", pass_a, y_j0, land, route.M4_WIDTH)
 
-            # latch 0's VSS rail down to pair 1's ring
-            route.vline(work, "m2", f.width / 2, bottoms[0]["VSS"], pair_top - 0.3, rule.M2_WIDTH)
-            route.via1(work, f.width / 2, bottoms[0]["VSS"], long_x=True)
-            route.via1(work, f.width / 2, pair_top - 0.25, long_x=True)
+            # latch 0's VSS rail down to pair 1's ring, off the middle
+            link = latch.a["oa"]
+            route.vline(work, "m2", link, bottoms[0]["VSS"], pair_top - 0.3, rule.M2_WIDTH)
+            route.via1(work, link, bottoms[0]["VSS"], long_x=True)
+            route.via1(work, link, pair_top - 0.25, long_x=True)
             work.place(s.pair.name, 0, next_base, f.width, s.pair.cell_height, flip_x=True)
-    # both latches' sense enable rails joined on metal 3 down the middle
-    middle = rule.snap(f.width / 2)
-    for column in (0, 1):
-        route.via1(work, middle, bottoms[column]["SAE"], long_x=True)
-        route.via2(work, middle, bottoms[column]["SAE"], long_x=True)
-    route.vline(work, "m3", middle, bottoms[0]["SAE"] + route.VIA2_PAD_M3 / 2,
-                bottoms[1]["SAE"] - route.VIA2_PAD_M3 / 2, route.M3_WIDTH)
+        else:
+            # output 1 straight down off its bus
+            q_x = lx(latch.a["da"])
+            q_y = latch_top + marks["q_end"]
+            route.via2(work, q_x, q_y)
+            to_bottom.append(("m3", q_x, q_y, route.M3_WIDTH))
+
+    # both latches' sense enable rails joined on metal 3 down both edges
+    for x in sae_x:
+        for column in (0, 1):
+            route.via1(work, x, bottoms[column]["SAE"], long_x=True)
+            route.via2(work, x, bottoms[column]["SAE"], long_x=True)
+        route.vline(work, "m3", x, bottoms[0]["SAE"] + route.VIA2_PAD_M3 / 2,
+                    bottoms[1]["SAE"] - route.VIA2_PAD_M3 / 2, route.M3_WIDTH)
     bottom = rule.snap(bottoms[1]["bottom"] - 0.3)
     for layer, x, y, width in to_bottom:
         route.vline(work, layer, x, y, bottom, width)
     return work, placed, bottoms, bottom, to_bottom
+
+
+def up_to_m4(layout, x, y, m2_long_x=False, m3_long_x=False):
+    """A via2 and a via3 stacked on metal 2, on a metal 3 pad of the least area, each pad long along x or y."""
+    route.via2(layout, x, y, long_x=m2_long_x)
+    route.via3(layout, x, y)
+    size = (LANDING_LONG, route.VIA2_PAD_M3) if m3_long_x else (route.VIA2_PAD_M3, LANDING_LONG)
+    layout.centred("m3", x, y, *size)
 
 
 def draw(slice_=None):
