@@ -59,18 +59,24 @@ class Timing:
 
 # The write pulse and the sense delay are those that wrote and read a
 # nominal cell on the schematic with the extracted array_column. On the
-# extracted column_pair a nominal cell is decided 35, 156 and 10 ns after
-# the rise of WE_EN, and the precharge after a write takes 12, 135 and 6 ns,
-# which the precharge doubles. SAE stays high for twice the time from its
-# rise to a settled Q there (61, 571 and 22 ns), most of it the StrongARM's
-# regeneration at 0.6 V.
+# extracted column_pair of two write stacks a bitline, a nominal cell was
+# decided 35, 156 and 10 ns after the rise of WE_EN, and the precharge after
+# a write took 12, 135 and 6 ns, which the precharge window doubled. SAE
+# stays high for twice the time from its rise to a settled Q there (61, 571
+# and 22 ns), most of it the StrongARM's regeneration at 0.6 V. With six
+# write stacks a bitline and the keepers and equaliser 1 um long, the
+# precharge after a write takes 17, 196 and 8 ns of its 25, 300 and 12 ns,
+# and the writes and reads are faster than before.
 #
-# A largest step of 0.2 ns once stopped an ss transient with "timestep too
-# small" at the rise of SAE in the second read, so ss takes 0.1 ns as tt does.
+# Largest steps of 0.5, 1 and 0.2 ns at tt, ss and ff gave every figure of
+# the extracted column_pair within 0.1 % of steps of 0.1, 0.1 and 0.05 ns
+# (the read difference at ss 205.32 against 205.31 mV) in a fifth of the
+# time; tt takes 0.4 ns, so that every step stays under a fiftieth of the
+# shortest phase.
 TIMING = {
-    "tt": Timing(precharge=25e-9, write=100e-9, sense_delay=30e-9, sense=120e-9, largest_step=0.1e-9),
-    "ss": Timing(precharge=300e-9, write=300e-9, sense_delay=300e-9, sense=1200e-9, largest_step=0.1e-9),
-    "ff": Timing(precharge=12e-9, write=50e-9, sense_delay=10e-9, sense=45e-9, largest_step=0.05e-9),
+    "tt": Timing(precharge=25e-9, write=100e-9, sense_delay=30e-9, sense=120e-9, largest_step=0.4e-9),
+    "ss": Timing(precharge=300e-9, write=300e-9, sense_delay=300e-9, sense=1200e-9, largest_step=1e-9),
+    "ff": Timing(precharge=12e-9, write=50e-9, sense_delay=10e-9, sense=45e-9, largest_step=0.2e-9),
 }
 
 
@@ -344,7 +350,11 @@ def deck(header, netlist, vdd, plan, nodes):
     ports = " ".join(port.lower() for port in PORTS[:-1])
     lines += [f"xcolumn {ports} 0 {CELL}", ""]
 
-    # start every cell and output latch opposite to the first word
+    # Start every cell and output latch opposite to the first word. The
+    # operating point holds these nodes at their values and the transient
+    # frees them; with nodesets alone the operating point at ss and -40 C of
+    # the slice with six write stacks fell back on gmin stepping and settled
+    # every cell at Q = QB = 0.357 V.
     start = inverse(FIRST_WORD)
     settings = []
     for row in range(ROWS):
@@ -353,7 +363,7 @@ def deck(header, netlist, vdd, plan, nodes):
                             f"v({nodes[f'qb{row}_{column}']})={(1 - bit) * vdd:.6g}")
     settings += [f"v(q{column})={bit * vdd:.6g}" for column, bit in zip(COLUMNS, start)]
     for first in range(0, len(settings), 8):
-        lines.append(".nodeset " + " ".join(settings[first:first + 8]))
+        lines.append(".ic " + " ".join(settings[first:first + 8]))
     lines += [".end", ""]
     return "\n".join(lines)
 

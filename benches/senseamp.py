@@ -75,15 +75,16 @@ class Timing:
     step_ns: float
 
 
-# Window after SAE rises and largest step of each corner. A 10 mV input
-# parts the outputs by VDD/2 in 36 ns at tt, 172 ns at ss and 17 ns at ff on
-# the schematic, but near balance the latch regenerates with a time
-# constant of 17 ns at tt, 4.7 us at ss and 3 ns at ff, and the extracted
-# slice is slower still (46 ns at tt). With windows of 300 ns at tt and
-# 30 us at ss, 8 of 40 samples of the extracted slice at tt ended with
-# outputs under VDD/2 apart, and 2 of 40 at ss undecided. The windows below
-# left none undecided and one slow, on 40 samples of the schematic and of
-# the extracted slice at each corner. On 12 samples a corner of the
+# Window after SAE rises and largest step of each corner, chosen on the
+# slice before its kick capacitors. There a 10 mV input parted the outputs
+# by VDD/2 in 36 ns at tt, 172 ns at ss and 17 ns at ff on the schematic, but
+# near balance the latch regenerated with a time constant of 17 ns at tt,
+# 4.7 us at ss and 3 ns at ff, and the extracted slice was slower still
+# (46 ns at tt). With windows of 300 ns at tt and 30 us at ss, 8 of 40
+# samples of the extracted slice at tt ended with outputs under VDD/2 apart,
+# and 2 of 40 at ss undecided. The windows below left none undecided and
+# one slow there, and none slow on the slice with its kick capacitors in the
+# sign-off run of issue 9's landing. On 12 samples a corner of the
 # schematic, offsets at these steps matched those at 0.1 ns at tt, 0.5 ns at
 # ss and 0.02 ns at ff, in shorter windows, within one 0.5 mV grid step.
 TIMINGS = {

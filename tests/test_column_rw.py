@@ -540,11 +540,16 @@ def test_schematic_reads_back_every_bit_at_tt(schematic_tt):
     assert schematic_tt["read_diff_mv"] > 100
 
 
-def test_extraction_reads_back_every_bit_at_tt(tmp_path):
+@pytest.fixture(scope="module")
+def extracted_tt(tmp_path_factory):
     require(EXTRACTED)
-    found = figures(run_rw(tmp_path, EXTRACTED))
+    found = figures(run_rw(tmp_path_factory.mktemp("column_rw_extracted_tt"), EXTRACTED))
     assert list(found) == FIGURES
-    assert found["column_errors"] == 0
+    return found
+
+
+def test_extraction_reads_back_every_bit_at_tt(extracted_tt):
+    assert extracted_tt["column_errors"] == 0
 
 
 # second calculation of the slope
@@ -596,18 +601,25 @@ def capacitance_deck(header, netlist, vdd, nodes):
     return "\n".join(lines)
 
 
-def test_slope_matches_read_current_over_bitline_capacitance(schematic_tt, tmp_path):
+@pytest.fixture(scope="module")
+def cell_current(tmp_path_factory):
+    """The nominal extracted bitcell's read current at tt, from bench cell."""
     require(BITCELL)
+    folder = tmp_path_factory.mktemp("cell")
+    cell = figures(run_bench(folder, BITCELL, "tt", 27, options=["--skip-snm-check"]))
+    return 10 ** cell["iread_log"]
 
-    # the nominal cell's read current at tt
-    (tmp_path / "cell").mkdir()
-    cell = figures(run_bench(tmp_path / "cell", BITCELL, "tt", 27, options=["--skip-snm-check"]))
-    current = 10 ** cell["iread_log"]
+
+@pytest.mark.parametrize("view", ["schematic", "extraction"])
+def test_slope_matches_read_current_over_bitline_capacitance(view, request, cell_current, tmp_path):
+    netlist = {"schematic": SCHEMATIC, "extraction": EXTRACTED}[view]
+    bench = request.getfixturevalue({"schematic": "schematic_tt", "extraction": "extracted_tt"}[view])
+    current = cell_current
 
     # BL7's capacitance with its devices at the start of the read
-    nodes = rw.probes(SCHEMATIC.read_text())
+    nodes = rw.probes(netlist.read_text())
     deck = tmp_path / "bl7_capacitance.sp"
-    deck.write_text(capacitance_deck(write_header(tmp_path, "tt", 27).resolve(), SCHEMATIC.resolve(), VDD, nodes))
+    deck.write_text(capacitance_deck(write_header(tmp_path, "tt", 27).resolve(), netlist.resolve(), VDD, nodes))
     print(f"running ngspice on {deck.name}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=spice_environment(tmp_path),
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -621,8 +633,8 @@ def test_slope_matches_read_current_over_bitline_capacitance(schematic_tt, tmp_p
     # the slope by hand
     farads = found["high_ff"] * 1e-15
     by_hand = current / farads * 1e-6
-    print(f"tt: BL7 falls at {schematic_tt['bl_slope_mv_ns']:.4f} mV/ns in the bench; cell read current "
+    print(f"tt, {view}: BL7 falls at {bench['bl_slope_mv_ns']:.4f} mV/ns in the bench; cell read current "
           f"{current:.4e} A over BL7's {found['high_ff']:.4f} fF gives {by_hand:.4f} mV/ns "
-          f"(ratio {schematic_tt['bl_slope_mv_ns'] / by_hand:.4f}); column read current at the same point "
+          f"(ratio {bench['bl_slope_mv_ns'] / by_hand:.4f}); column read current at the same point "
           f"{found['read_current']:.4e} A")
-    assert schematic_tt["bl_slope_mv_ns"] == pytest.approx(by_hand, rel=SLOPE_AGREEMENT)
+    assert bench["bl_slope_mv_ns"] == pytest.approx(by_hand, rel=SLOPE_AGREEMENT)

@@ -172,6 +172,33 @@ def test_slice_follows_the_bitcell_width():
     assert frame.bl == bitcell.frame(wider).bitline
 
 
+def test_write_stacks_pair_up_on_shared_bitline_and_vss_strips():
+    assert columnslice.stack_strips("BL", "wa", 2) == ["BL", "wa0", "VSS", "wa1", "BL"]
+    strips = columnslice.stack_strips("BL", "wa", column.WRITE_STACKS)
+    assert len(strips) == 2 * column.WRITE_STACKS + 1
+    assert strips.count("BL") == column.WRITE_STACKS // 2 + 1
+    gates = columnslice.stack_gates("WE_EN", "dn", column.WRITE_STACKS)
+    assert len(gates) == len(strips) - 1
+    # the enable gate stands next to each bitline strip, the data gate next to VSS
+    for index, gate in enumerate(gates):
+        beside = {strips[index], strips[index + 1]}
+        assert ("BL" in beside) == (gate.net == "WE_EN")
+        assert ("VSS" in beside) == (gate.net == "dn")
+
+
+@pytest.mark.parametrize("stacks", [0, 3, 5])
+def test_odd_or_no_write_stacks_fail(stacks):
+    with pytest.raises(columnslice.SliceError, match="even count"):
+        columnslice.stack_strips("BL", "wa", stacks)
+
+
+def test_every_write_stack_is_in_the_device_table():
+    for stem in ("WBL", "WDN", "WBLB", "WD"):
+        assert len(columnslice.pick_all(stem)) == column.WRITE_STACKS
+    with pytest.raises(KeyError):
+        columnslice.pick("KBL", "NOSUCH")
+
+
 def test_slice_ports_in_the_schematic_order(slice_layout):
     order = []
     for item in slice_layout.labels:

@@ -36,29 +36,31 @@ class Fet:
 # 125 C, so every pfet that hangs on a bitline is 0.5 um long. A device of
 # several fingers is one instance a finger, as drawn.
 FINGER = 0.84
+WRITE_STACKS = 6
 
 DEVICES = (
-    # precharge, equaliser and keepers, one chain: BL KBL VDD PBL BL PEQ BLB PBLB VDD KBLB BLB
-    Fet("KBL", "pfet", "BL{c}", "BLB{c}", "VDD", FINGER, 0.5),
+    # Precharge, equaliser and keepers, one chain: BL KBL VDD PBL BL PEQ BLB
+    # PBLB VDD KBLB BLB. The keepers and the equaliser are 1 um long, so that
+    # at ff and 125 C they leak about 12 nA each into a falling bitline
+    # against about 95 nA at 0.5 um.
+    Fet("KBL", "pfet", "BL{c}", "BLB{c}", "VDD", FINGER, 1.0),
     Fet("PBL", "pfet", "BL{c}", "PCH_B", "VDD", FINGER, 0.5),
-    Fet("PEQ", "pfet", "BL{c}", "PCH_B", "BLB{c}", FINGER, 0.5),
+    Fet("PEQ", "pfet", "BL{c}", "PCH_B", "BLB{c}", FINGER, 1.0),
     Fet("PBLB", "pfet", "BLB{c}", "PCH_B", "VDD", FINGER, 0.5),
-    Fet("KBLB", "pfet", "BLB{c}", "BL{c}", "VDD", FINGER, 0.5),
+    Fet("KBLB", "pfet", "BLB{c}", "BL{c}", "VDD", FINGER, 1.0),
 
     # data inverter
     Fet("IDP", "pfet", "dn{c}", "D{c}", "VDD", FINGER, 0.35),
     Fet("IDN", "nfet", "dn{c}", "D{c}", "VSS", FINGER, 0.35),
 
-    # Write driver: two series stacks a bitline, each its own middle node, so
+    # Write driver: six series stacks a bitline, each its own middle node, so
     # that D high pulls BLB and D low pulls BL to VSS while WE_EN is high.
-    Fet("WBL0", "nfet", "BL{c}", "WE_EN", "wa0{c}", FINGER, 0.35),
-    Fet("WDN0", "nfet", "wa0{c}", "dn{c}", "VSS", FINGER, 0.35),
-    Fet("WDN1", "nfet", "wa1{c}", "dn{c}", "VSS", FINGER, 0.35),
-    Fet("WBL1", "nfet", "BL{c}", "WE_EN", "wa1{c}", FINGER, 0.35),
-    Fet("WBLB0", "nfet", "BLB{c}", "WE_EN", "wb0{c}", FINGER, 0.35),
-    Fet("WD0", "nfet", "wb0{c}", "D{c}", "VSS", FINGER, 0.35),
-    Fet("WD1", "nfet", "wb1{c}", "D{c}", "VSS", FINGER, 0.35),
-    Fet("WBLB1", "nfet", "BLB{c}", "WE_EN", "wb1{c}", FINGER, 0.35),
+    # With two stacks the written bitline sat at 27 mV at ff and 125 C and
+    # raised the 4 sigma cell's write need from -3 to +35 mV.
+    *(Fet(f"WBL{k}", "nfet", "BL{c}", "WE_EN", f"wa{k}{{c}}", FINGER, 0.35) for k in range(WRITE_STACKS)),
+    *(Fet(f"WDN{k}", "nfet", f"wa{k}{{c}}", "dn{c}", "VSS", FINGER, 0.35) for k in range(WRITE_STACKS)),
+    *(Fet(f"WBLB{k}", "nfet", "BLB{c}", "WE_EN", f"wb{k}{{c}}", FINGER, 0.35) for k in range(WRITE_STACKS)),
+    *(Fet(f"WD{k}", "nfet", f"wb{k}{{c}}", "D{c}", "VSS", FINGER, 0.35) for k in range(WRITE_STACKS)),
 
     # StrongARM latch on the matched pair: BL above BLB pulls ob low
     Fet("TAIL", "nfet", "s{c}", "SAE", "VSS", FINGER, 1.0),

@@ -4,7 +4,7 @@ from .. import bitcell, pair, sizing
 from .. import tech as rule
 from ..layout import Layout
 from . import route
-from .column import FINGER, NAME
+from .column import DEVICES, FINGER, NAME
 from .mos import CONTACT_OUT, Chain, Gate
 
 RAIL = 0.3
@@ -20,6 +20,36 @@ TAP_SHORT = rule.CONTACT + 2 * rule.TAP_ENCLOSE_CONTACT
 
 class SliceError(ValueError):
     pass
+
+
+def pick(*names):
+    """Return the devices of the table by name, in the order given."""
+    table = {fet.name: fet for fet in DEVICES}
+    return [table[name] for name in names]
+
+
+def pick_all(stem):
+    """Return the devices of the table whose names are the stem and a number."""
+    return [fet for fet in DEVICES if fet.name.startswith(stem) and fet.name[len(stem):].isdigit()]
+
+
+def stack_strips(bitline, middle, stacks):
+    """Strips of a chain of write stacks: each pair of stacks shares its bitline strip and a VSS strip."""
+    if stacks < 2 or stacks % 2:
+        raise SliceError(f"{stacks} write stacks: the chain pairs them, so it needs an even count")
+    strips = [bitline]
+    for pair_index in range(stacks // 2):
+        first, second = 2 * pair_index, 2 * pair_index + 1
+        strips += [f"{middle}{first}", "VSS", f"{middle}{second}", bitline]
+    return strips
+
+
+def stack_gates(enable, data, stacks):
+    """Gates of a chain of write stacks: enable next to the bitline, data next to VSS, enable on the left."""
+    gates = []
+    for _ in range(stacks // 2):
+        gates += [Gate(enable, 0.35, -1), Gate(data, 0.35, 1), Gate(data, 0.35, 1), Gate(enable, 0.35, -1)]
+    return gates
 
 
 class Frame:
@@ -120,8 +150,8 @@ class ColumnSlice:
         # precharge, equaliser and keepers
         bl, blb = f.bl, f.blb
         a1 = self.chain("pfet", y, ["BL", "VDD", "BL", "BLB", "VDD", "BLB"],
-                        [Gate("BLB", 0.5, 1), Gate("PCH_B", 0.5, -1), Gate("PCH_B", 0.5, -1),
-                         Gate("PCH_B", 0.5, -1), Gate("BL", 0.5, -1)])
+                        [Gate(fet.gate.format(c=0), fet.length, side) for fet, side in
+                         zip(pick("KBL", "PBL", "PEQ", "PBLB", "KBLB"), (1, -1, -1, -1, -1))])
         reach = [(0, bl), (2, bl), (3, blb), (5, blb)]
         a1.paint(half, reach)
         for index, x in ((0, bl), (2, bl), (3, blb), (5, blb), (1, f.centre), (4, f.centre)):
@@ -163,39 +193,49 @@ class ColumnSlice:
         route.vline(half, "m1", f.left, idp.strip_y[1], idn.strip_y[1], route.M1_PAD)
         idn.strip_pad(half, 1, contacts[-1])
         route.hline(half, "m1", contacts[-1], f.right, idn.strip_y[1], route.M1_PAD)
-        y = idn.bottom - 0.4
 
-        # write driver of BL
-        b1a = self.chain("nfet", y, ["BL", "wa0", "VSS", "wa1", "BL"],
-                         [Gate("WE_EN", 0.35, -1), Gate("dn", 0.35, 1), Gate("dn", 0.35, 1), Gate("WE_EN", 0.35, -1)])
-        b1a.paint(half, [(0, bl), (4, bl)])
-        for index, x in ((0, bl), (4, bl), (2, f.centre)):
-            self.stack(half, b1a, index, x)
-        for index in range(4):
+        # P+ tap above the write driver, on the VSS strap, so that no N+ diffusion of the long chains lies
+        # further than the latch-up distance from a tap
+        marks["vss_tap"] = idn.bottom - 0.3 - TAP_SHORT / 2
+        self.ptap(half, marks["vss_tap"])
+        route.via1(half, f.centre, marks["vss_tap"])
+        y = marks["vss_tap"] - TAP_SHORT / 2 - 0.4
+
+        # write driver of BL: stacks of WE_EN and dn, sharing their BL and VSS strips
+        stacks = len(pick_all("WBL"))
+        b1a = self.chain("nfet", y, stack_strips("BL", "wa", stacks), stack_gates("WE_EN", "dn", stacks))
+        bl_strips = [index for index, net in enumerate(b1a.strips) if net == "BL"]
+        vss_strips = [index for index, net in enumerate(b1a.strips) if net == "VSS"]
+        b1a.paint(half, [(index, bl) for index in bl_strips])
+        for index in bl_strips:
+            self.stack(half, b1a, index, bl)
+        for index in vss_strips:
+            self.stack(half, b1a, index, f.centre)
+        for index in range(len(b1a.gates)):
             b1a.gate_pad(half, index)
-        route.vline(half, "m1", f.right, idn.strip_y[1], b1a.gate_y[2], route.M1_PAD)
+        data = [index for index, gate in enumerate(b1a.gates) if gate.net == "dn"]
+        route.vline(half, "m1", f.right, idn.strip_y[1], b1a.gate_y[data[-1]], route.M1_PAD)
         marks["WE_EN"] = b1a.bottom - 0.3 - RAIL / 2
         route.vline(half, "m1", f.left, b1a.gate_y[0], marks["WE_EN"], route.M1_PAD)
         y = marks["WE_EN"] - RAIL / 2 - 0.3
 
-        # write driver of BLB
-        b1b = self.chain("nfet", y, ["BLB", "wb0", "VSS", "wb1", "BLB"],
-                         [Gate("WE_EN", 0.35, -1), Gate("D", 0.35, 1), Gate("D", 0.35, 1), Gate("WE_EN", 0.35, -1)])
-        b1b.paint(half, [(0, blb), (4, blb)])
-        for index, x in ((0, blb), (4, blb), (2, f.centre)):
-            self.stack(half, b1b, index, x)
-        for index in range(4):
+        # write driver of BLB: stacks of WE_EN and D
+        b1b = self.chain("nfet", y, stack_strips("BLB", "wb", stacks), stack_gates("WE_EN", "D", stacks))
+        blb_strips = [index for index, net in enumerate(b1b.strips) if net == "BLB"]
+        b1b.paint(half, [(index, blb) for index in blb_strips])
+        for index in blb_strips:
+            self.stack(half, b1b, index, blb)
+        for index in vss_strips:
+            self.stack(half, b1b, index, f.centre)
+        for index in range(len(b1b.gates)):
             gx, gy = b1b.gate_pad(half, index)
             if b1b.gates[index].net == "D":
                 route.via1(half, gx, gy, long_x=True)
-        route.vline(half, "m1", f.left, marks["WE_EN"], b1b.gate_y[3], route.M1_PAD)
+        route.vline(half, "m1", f.left, marks["WE_EN"], b1b.gate_y[-1], route.M1_PAD)
         marks["VSS"] = b1b.bottom - 0.3 - RAIL / 2
 
         # P+ tap under the VSS rail
-        half.centred("psd", f.centre, marks["VSS"], TAP_LONG + 0.1, TAP_SHORT)
-        half.centred("psc", f.centre, marks["VSS"], rule.CONTACT, rule.CONTACT)
-        half.centred("li", f.centre, marks["VSS"], rule.CONTACT + 2 * rule.LI_ENCLOSE_CONTACT_END, rule.CONTACT)
-        half.centred("mcon", f.centre, marks["VSS"], rule.MCON, rule.MCON)
+        self.ptap(half, marks["VSS"])
 
         # straps and lines on metal 2
         route.vline(half, "m2", f.centre, marks["VDD"], idp.strip_y[0], rule.M2_WIDTH)
@@ -204,8 +244,16 @@ class ColumnSlice:
         route.via1(half, f.centre, marks["VSS"])
         marks["bottom"] = marks["VSS"] - RAIL / 2
         marks["d_top"] = idp.gate_y[0]
-        marks["blb_end"] = b1b.strip_y[4]
+        marks["blb_end"] = b1b.strip_y[-1]
         return half, marks
+
+    def ptap(self, half, y):
+        """A P+ tap at the column's centre, up to metal 1."""
+        f = self.frame
+        half.centred("psd", f.centre, y, TAP_LONG + 0.1, TAP_SHORT)
+        half.centred("psc", f.centre, y, rule.CONTACT, rule.CONTACT)
+        half.centred("li", f.centre, y, rule.CONTACT + 2 * rule.LI_ENCLOSE_CONTACT_END, rule.CONTACT)
+        half.centred("mcon", f.centre, y, rule.MCON, rule.MCON)
 
     # the whole slice
 
@@ -527,6 +575,7 @@ def draw_slice(slice_):
 
     # column 0: latch under pair 0, then pair 1 and column 1's latch, mirrored
     bottoms = {}
+    tops = {}
     pair_top = pair0_top
     latch = Latch(s)
     for column in (0, 1):
@@ -542,6 +591,7 @@ def draw_slice(slice_):
             route.vline(work, "m2", x, base + PAIR_DRAIN_VIA, latch_top, rule.M2_WIDTH)
 
         # the latch, drawn for column 0 and mirrored for column 1
+        tops[column] = latch_top
         piece = Layout("latch", f.width, 1)
         marks = latch.draw(piece)
         copy(piece, work, latch_top, mirror)
@@ -587,8 +637,8 @@ def draw_slice(slice_):
         for column in (0, 1):
             route.via1(work, x, bottoms[column]["SAE"], long_x=True)
             route.via2(work, x, bottoms[column]["SAE"], long_x=True)
-        route.vline(work, "m3", x, bottoms[0]["SAE"] + route.VIA2_PAD_M3 / 2,
-                    bottoms[1]["SAE"] - route.VIA2_PAD_M3 / 2, route.M3_WIDTH)
+        # each line runs past the whole of both latches, so that each latch sees it alike
+        route.vline(work, "m3", x, tops[0], bottoms[1]["bottom"], route.M3_WIDTH)
     bottom = rule.snap(bottoms[1]["bottom"] - 0.3)
     for layer, x, y, width in to_bottom:
         route.vline(work, layer, x, y, bottom, width)
