@@ -84,7 +84,7 @@ class Timing:
 # samples of the extracted slice at tt ended with outputs under VDD/2 apart,
 # and 2 of 40 at ss undecided. The windows below left none undecided and
 # one slow there, and none slow on the slice with its kick capacitors in the
-# sign-off run of issue 9's landing. On 12 samples a corner of the
+# sign-off run of the column periphery's landing. On 12 samples a corner of the
 # schematic, offsets at these steps matched those at 0.1 ns at tt, 0.5 ns at
 # ss and 0.02 ns at ff, in shorter windows, within one 0.5 mV grid step.
 TIMINGS = {

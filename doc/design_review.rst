@@ -193,8 +193,11 @@ of the first table.
        widths, a limit that ``tests/test_pair.py`` holds to the generator)
        and the goals ``pair_offset_4sigma_tt``, ``_ss`` and
        ``_ff`` (17.2 mV) in the run of 2026-12-25. ``tests/test_pair.py``
-       refuses a pair that fits no slice. Slices at the column positions
-       across the middle strap follow with the column periphery part.
+       refuses a pair that fits no slice. The slices stand at the column
+       positions across the middle strap in ``column_pair`` (columns 6 to
+       9), whose DRC, LVS, extraction and LEF pass in the run of the column
+       periphery's landing, and ``tests/test_periphery.py`` holds every
+       slice's bitline tracks to its columns' across the pitch shift.
    * - 16
      - A longer replica access device grows the cell and breaks DRC, so
        the replica-length fault is caught for the wrong reason.
@@ -212,7 +215,10 @@ of the first table.
        Bench ``column`` runs on ``array_column``, one DC session a sample,
        and bench ``array_caps`` reads the bitline capacitance from the
        whole array's extraction; both are timed in the CI run of the
-       array's landing (README, CI wall times).
+       array's landing (README, CI wall times). Bench ``senseamp`` runs
+       every step of a sample in one ngspice session, changing the inputs
+       by ``alter``, and it and bench ``column_rw`` are timed in the CI run
+       of the column periphery's landing.
 
 Parts of the primitives
 -----------------------
@@ -489,3 +495,142 @@ wordline exits, the ring's clearances, the replica cell's read current
 and both new planted faults sound. It did not check the schematic's pin
 offsets against the bitcell symbol, Magic's handling of contacts painted
 over subcells, or the coupling between neighbouring columns.
+
+Parts of the column periphery
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - What could go wrong
+     - Covered by
+   * - Slice generator
+     - A slice that leaves its columns' bitline tracks, drifts across the
+       strap's shift, or is drawn from another device table than its
+       schematic.
+     - ``tests/test_periphery.py`` (chains, runs, the write stacks' strips
+       and gates, the slice's width from the bitcell generator, its ports in
+       the schematic's order, its bitlines on the array's tracks, the slices
+       of ``column_pair`` under their columns across the shift) and DRC,
+       LVS, extraction and LEF of ``column_io`` and ``column_pair`` in
+       ``signoff run``.
+   * - Bench senseamp
+     - An offset with the wrong sign, off by a factor, taken at an undecided
+       or slow decision, or from a latch that did not start reset.
+     - ``tests/test_senseamp.py``: a planted 10 mV source on gate A comes
+       back within 1 mV, the mirrored column flips the sign, decisions under
+       10 mV apart are undecided, ends that resolve alike, swapped ends, a
+       dip or a changed repeat fail, and a netlist, corner or vector it
+       cannot use fails; the goals ``sense_sigma_over_pair_tt`` and
+       ``sense_odd_sigma_over_pair_tt`` hold the sigma within 0.8 to 2 of
+       the pair's.
+   * - Bench column_rw
+     - A bit read wrong unseen, a time taken on the wrong edge, a slope off
+       by a factor.
+     - ``tests/test_column_rw.py``: crossings and settling on both edges,
+       a stuck output counts one error, outputs that never move or lose
+       their word, cells that do not hold and a bitline that never falls
+       fail; the slope against I / C on the schematic and the extraction;
+       row ``column_errors`` at most 0 at every corner.
+
+Review of the column periphery
+------------------------------
+
+The column periphery as first drawn (two write stacks a bitline, keepers
+and equaliser 0.5 um long) was given to one reviewer with the plan, the
+issue and the change, before it was signed off. The reviewer measured on
+the extracted ``column_io`` and ``column_pair`` with its own decks. Its
+findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - D0 and D1 on metal 4 couple unevenly to the bitlines (D0 to BLB1
+       3.30 fF and to BL1 0.055 fF; D1 to BL1 3.20 fF and to BLB1
+       1.41 fF; D0 to BLB0 1.33 fF and to BL0 0.13 fF). A D that moves in
+       a read moved a bitline difference by 20 to 40 mV.
+     - high
+     - Not moved in the layout. The rule is written into the slice's ports
+       in :doc:`sram16x16`: D must not move in a read from the rise of the
+       wordline to the fall of SAE, which the control's input latches keep.
+     - Own rows ``late_input_errors`` and ``late_input_bits`` of the
+       pattern bench (control and block parts), in ``signoff/pending``.
+       No bench of this landing moves D in a read.
+   * - 2
+     - The two-stack write driver left the written bitline 27 mV above VSS
+       at ff and 125 C, and the 4 sigma cell's write need through the
+       slice rose over that of a bench bitline at VSS: from 47 to 64 mV at
+       tt, 60 to 73 mV at ss and -3 to 35 mV at ff (a proxy cell shifted
+       by 71 mV, the reviewer's deck).
+     - high
+     - Six stacks a bitline, with a P+ tap above the longer chain. The
+       same deck on the new slice gave 47.1 against 52.9 mV at tt, 59.8
+       against 68.6 mV at ss and -2.7 against 9.0 mV at ff (bench bitline
+       against slice): 6 to 12 mV of rise is left.
+     - The reviewer's deck, rerun on the slice of this landing (not a
+       bench of the sign-off). The boost rows of the row periphery part
+       will hold the write through the slice.
+   * - 3
+     - With the bitlines floating on 13 fF, as in a read, the ff offset
+       was 39.9 and 44.4 mV at 4 sigma (columns 0 and 1), over the 30 mV:
+       after the latch's kickback of about 80 mV the 0.5 um keepers and
+       equaliser leaked unevenly into the bitlines.
+     - high
+     - Keepers and equaliser 1 um long (about 12 nA of leakage each at ff
+       and 125 C against 95 nA). The same probe on the new slice gave
+       24.6 and 18.7 mV at tt, 24.1 and 18.9 mV at ss, 27.3 and 26.8 mV at
+       ff, 40 samples each.
+     - The reviewer's probe, rerun (not a bench of the sign-off; bench
+       ``senseamp`` holds the bitlines by sources). The read margin rows
+       ``read_margin_tt``, ``_ss`` and ``_ff``, which read with floating
+       bitlines (block part), stand in ``signoff/pending``.
+   * - 4
+     - At ss the read to latched Q took about 540 ns, about 300 ns of it
+       in the output latch, which makes the block's pattern bench long.
+     - medium
+     - None in this landing: 456 ns now at ss (bench ``column_rw``).
+     - Row ``column_read_time`` and, for the cycle, own row
+       ``clock_high_slack_ss`` (block part), in ``signoff/pending``.
+   * - 5
+     - Even and odd columns' bitlines differ by 24 % in capacitance (odd
+       columns carry about 7 fF more wiring), so a replica matched to one
+       parity reads the other early or late.
+     - medium
+     - For the replica timing part: match the replica to the odd column
+       and hold the read margin per parity.
+     - Rows ``read_margin_*`` (block part), in ``signoff/pending``.
+   * - 6
+     - The slice's pfets leaked 67 to 235 nA at ff and 125 C, 8 to 28 % of
+       the 846 nA of a weak cell's read.
+     - medium
+     - Keepers and equaliser 1 um long. The replica column's slice must
+       carry the same devices, and the leakage row must count the slice.
+     - Bench ``column_rw`` reads every bit at ff (0 errors, 273.6 mV of
+       least difference); the replica's slice follows with the replica
+       timing part.
+   * - 7
+     - PCH_B couples 0.334 fF to BL and 0.185 fF to BLB, a built-in offset
+       of about 3 mV when the precharge lets go.
+     - low
+     - None; it is within the offset budget.
+     - The floating-bitline probe of finding 3 includes it (column 0's mean
+       about +3 mV at tt and ss).
+   * - 8
+     - SAE carries 71 to 92 fF a slice, and an SAE edge of 20 ns raised the
+       offset's sigma.
+     - low
+     - For the control part: SAE's driver and its edge are specified there.
+     - Bench ``senseamp`` fires SAE with a 0.2 ns edge; the control part's
+       bench will hold the drawn edge.
+
+Findings 15 and 17 of the second round of the plan review are covered by
+the runs named in their rows above.

@@ -6,8 +6,8 @@ and reads its data at 0.6 V. A cycle starts on the rising edge of CLK. While
 CLK is low, every bitline pair is precharged to VDD. There is no column
 multiplexer, so a write drives every column of the selected row.
 
-The bitcell, its strap cells, the primitives and the array are built so
-far. The parts after the array are described as they will be built, so that
+The bitcell, its strap cells, the primitives, the array and the column
+periphery are built so far. The parts after the array are described as they will be built, so that
 you can see the rules each part must keep. Their rows stand in
 ``signoff/pending`` until they exist.
 
@@ -147,6 +147,111 @@ at the speed of a median cell's pair. The wiring of an inner bitline is
 9.15 fF, its whole capacitance with its devices 12.75 fF, and 15.72 fF
 against its pair in antiphase. The figures are from the sign-off run of the
 array's landing (``doc/runs/signoff-2026-12-25-array.md``).
+
+Column periphery
+----------------
+
+Under every two columns stands one slice, ``column_io``, 3.960 um wide and
+132.710 um high, and under every strap column a strap slice 1.040 um wide,
+placed by the same plan as the array's columns. Per column the slice holds a
+precharge and equaliser on PCH_B, two keepers, a write driver on WE_EN and
+D, a StrongARM sense amplifier on the matched pair fired by SAE, and an
+output latch that holds Q from one read to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - PCH_B
+     - in
+     - low: both bitlines of every column pulled to VDD and to each other
+   * - WE_EN
+     - in
+     - high: the write drivers pull BL (D low) or BLB (D high) to VSS
+   * - D0, D1
+     - in
+     - the data of each column; must not move in a read from the rise of
+       the wordline to the fall of SAE
+   * - SAE
+     - in
+     - rising edge: the sense amplifiers decide; high: Q takes the decision
+   * - Q0, Q1
+     - out
+     - the data read, held while SAE is low until the next read
+
+D runs over the bitlines on metal 4 and couples to them unevenly (D0 to
+BLB1 3.30 fF and to BL1 0.055 fF, D1 to BL1 3.20 fF and to BLB1 1.41 fF,
+in the design review's reading of the extraction), so a D that moves in a
+read moves a bitline difference by 20 to 40 mV. The input
+latches of the control hold D through the cycle, and the pattern bench's
+pass with late inputs covers it.
+
+The first column of the datasheet is the timing that bench ``column_rw``
+gives the extracted ``column_pair`` (columns 6 to 9 with their slices),
+with the wordline driven at VDD and no boost. It is the bench's own timing;
+the control will set the block's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Precharge
+     - Write pulse
+     - SAE after WL
+     - SAE high
+   * - tt, 27 C
+     - 25 ns
+     - 100 ns
+     - 30 ns
+     - 120 ns
+   * - ss, -40 C
+     - 300 ns
+     - 300 ns
+     - 300 ns
+     - 1200 ns
+   * - ff, 125 C
+     - 12 ns
+     - 50 ns
+     - 10 ns
+     - 45 ns
+
+With that timing, in the sign-off run of the column periphery's landing
+(``doc/runs/signoff-2026-12-25-column.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bits read wrong
+     - Bitline difference at SAE
+     - SAE to Q settled
+     - Write, WE_EN to bitline under 10 % VDD
+     - Precharge after a write, to 10 mV of VDD
+   * - tt, 27 C
+     - 0
+     - 209.6 mV
+     - 66.6 ns
+     - 5.7 ns
+     - 17.2 ns
+   * - ss, -40 C
+     - 0
+     - 182.5 mV
+     - 455.6 ns
+     - 28.5 ns
+     - 195.8 ns
+   * - ff, 125 C
+     - 0
+     - 273.6 mV
+     - 23.9 ns
+     - 2.3 ns
+     - 7.8 ns
+
+The sense amplifier's offset, with the bitlines held by sources, 40 samples
+at each corner in the same run, is at most 26.8 mV as the mean's size plus
+4 sigma (column 1 at ff) against the 30 mV that the read margin is held
+against; at tt it is 22.0 mV (column 0) and 19.7 mV (column 1).
 
 Input latches
 -------------

@@ -14,8 +14,12 @@ matched pair of the sense amplifier, with the project's guard-ring check.
 The core of the block, `array16x16`, is drawn by the library's array
 generator with its replica and load columns, strap columns, dummy rows and
 guard ring, and signed off with a one-column array for the column bench.
-The periphery and the block are not built yet. Every row that is not met or
-not built yet stands in `signoff/pending`.
+The column periphery is built: the slice `column_io` under two columns
+(precharge, keepers, write driver, StrongARM sense amplifier and output
+latch), a strap slice, and `column_pair`, columns 6 to 9 of the block with
+their slices, on which a read and write bench runs after extraction. The
+row periphery, the control and the block are not built yet. Every row that
+is not met or not built yet stands in `signoff/pending`.
 
 ## Setup
 
@@ -26,8 +30,10 @@ On a machine with the tools below, two commands build and check everything:
 
 `make` writes the xschem netlists and the Magic layouts under `build/` and
 runs `signoff run signoff/sram16x16.toml`. `make test` writes the flat
-extractions that the bench tests simulate (`signoff extract`), runs pytest
-and the guard-ring check of matched_pair, array_column and array16x16, then
+extractions that the bench tests simulate (`signoff extract` of bitcell,
+array_column, array16x16, matched_pair, column_io and column_pair), runs
+pytest and the guard-ring check of matched_pair, array_column and
+array16x16, then
 the same sign-off, and prints `signoff/pending`. `.ci/run` installs the Debian
 package `patch` where it is missing and the Python packages, and runs
 `make test`.
@@ -60,8 +66,14 @@ Two more targets run outside CI. They need matplotlib
 |---|---|---|---|
 | tapstrap_cut | tapstrap without the wordline feedthrough | 1.040 x 2.395 | |
 | dummy_row | one row of the block's columns: 20 bitcells and 5 strap cells, with the load columns' join above | 44.800 x 3.195 | 157.92 |
-| matched_pair | two nfet_01v8_lvt of 2 fingers each, W / L = 1.92 / 0.84 um a finger, in their guard ring | 3.960 x 8.360 | 33.106 |
-| guard ring of matched_pair | P+ ring 0.30 um wide, 46 contacts at 0.50 um pitch | 3.710 x 8.110 of tap, 3.960 x 8.360 with its implant | |
+| matched_pair | two nfet_01v8_lvt of 2 fingers each, W / L = 1.92 / 0.84 um a finger, in two diffusion islands parted by a rung of their guard ring | 3.960 x 11.690 | 46.292 |
+| guard ring of matched_pair | P+ ring 0.30 um wide with one rung across, 67 contacts at 0.50 um pitch | 3.710 x 11.440 of tap, 3.960 x 11.690 with its implant | |
+
+| periphery | content | width x height (um) | area (um2) |
+|---|---|---|---|
+| column_io | the slice under two columns: per column precharge, equaliser, keepers, data inverter, write driver of six stacks a bitline, StrongARM sense amplifier on a matched_pair, output latch (140 devices) | 3.960 x 132.710 | 525.53 |
+| column_strap | the strap slice under a strap column: the slice's rails and both supplies, no device; not a cell of its own, judged inside column_pair | 1.040 x 132.710 | |
+| column_pair | columns 6 to 9 of the block (the generator's window with the middle strap, dummy rows and ring) over two column_io and three column_strap (712 devices) | 13.490 x 178.270 | 2404.9 |
 
 | array | content | width x height (um) | area (um2) |
 |---|---|---|---|
@@ -75,8 +87,10 @@ Every bitcell width is 0.42 um. bitcell is the uniform upsize dL = 0.07 um and
 bitcell_ratio the access upsize dLa = 0.055 um that the sizing sweep chose
 (see Sizing below). The areas of the bitcells, straps and matched_pair are
 the `area_um2` figures of the sign-off run of 2026-12-25
-(`doc/runs/signoff-2026-12-25.md`), and the ring's boxes are those that
-`python3 -m sustainbitcells.ringcheck` printed for matched_pair in the same
+(`doc/runs/signoff-2026-12-25.md`). The areas of matched_pair and the
+periphery are those of the sign-off run of the column periphery's landing
+(`doc/runs/signoff-2026-12-25-column.md`), and the ring's boxes are those
+that `python3 -m sustainbitcells.ringcheck` printed for matched_pair in that
 landing. The areas of dummy_row and the arrays are those of the sign-off
 run of the array's landing (`doc/runs/signoff-2026-12-25-array.md`), with
 the ring of array16x16 as the ring check printed it in `make test`. The bitcell areas equal the
@@ -157,10 +171,14 @@ of the cell the ring guards.
 
 `sustainbitcells.pair.MatchedPair` draws two devices of one type
 (nfet_01v8_lvt or pfet_01v8_lvt) with W, L and fingers per device as
-parameters, in a common-centroid order (ABBA for two fingers each, ABBAABBA
-for four) with a dummy finger at each end inside its guard ring. A dummy's
-gate is tied off (to VSS on the nfet) and both its sides lie on the end
-drain, so it carries no current. The width of the column slice is a
+parameters, in diffusion islands inside its guard ring. Each island holds
+one finger of A and one of B between two dummy fingers, and the islands
+alternate D A B D and D B A D, so that the pair is common-centroid and each
+drain lies once on an outer end strip and once on an inner one. On the
+nfet a rung of the P+ ring parts the islands, so that the inner drains face
+VSS as the outer ones do and both drains carry the same junction and
+wiring. A dummy's gate is tied off (to VSS on the nfet) and both its sides
+lie on the end strips of its island, so it carries no current. The width of the column slice is a
 parameter and defaults to two bitcell widths (3.96 um), taken from the
 bitcell generator so that it follows the sizing. Where the finger sequence
 does not fit across the slice, the generator stacks the fingers along the
@@ -170,8 +188,9 @@ way. The xschem schematic and symbol of the cell are written by
 dummies included.
 
 The cell `matched_pair` is the input pair of the sense amplifier: two
-nfet_01v8_lvt, each of 2 fingers of W = 1.92 um and L = 0.84 um, stacked in
-the order D A B B A D, with ports DA, DB, GA, GB, S and VSS. The pfet
+nfet_01v8_lvt, each of 2 fingers of W = 1.92 um and L = 0.84 um, stacked
+along the column in the islands D A B D and D B A D, with ports DA, DB, GA,
+GB, S and VSS. The pfet
 option has an n-well with its own N+ body tap and a VPB port, and is not a
 cell of the sign-off.
 
@@ -194,20 +213,26 @@ gate voltage of A less that of B where each carries 460 nA. That is the
 nominal current at tt with the gates at 0.45 V, near the input common mode
 of a sense amplifier on bitlines precharged to VDD. The same current needs
 about 0.53 V of gate at ss and 0.36 V at ff. Results of the sign-off run of
-2026-12-25 on the extracted cell, 40 samples at each corner
-(`doc/runs/signoff-2026-12-25.md`):
+the column periphery's landing on the extracted cell, 40 samples at each
+corner (`doc/runs/signoff-2026-12-25-column.md`):
 
 | corner | mean (mV) | sigma (mV) | Pelgrom estimate (mV) | \|mean\| + 4 sigma (mV), at most 24 |
 |---|---|---|---|---|
-| tt, 27 C | 0.556 | 4.154 | 4.296 | 17.17 |
-| ss, -40 C | 0.552 | 4.162 | 4.296 | 17.20 |
-| ff, 125 C | 0.548 | 4.161 | 4.296 | 17.19 |
+| tt, 27 C | 0.580 | 3.735 | 4.296 | 15.52 |
+| ss, -40 C | 0.581 | 3.739 | 4.296 | 15.54 |
+| ff, 125 C | 0.582 | 3.743 | 4.296 | 15.56 |
 
 The goal `pair_sigma_over_pelgrom_tt` holds the measured sigma at tt within
-0.8 to 1.25 of the estimate (0.967), which catches a factor of 2 or of
+0.8 to 1.25 of the estimate (0.869), which catches a factor of 2 or of
 sqrt(2). The three corners draw the same 40 samples and the model's only
-mismatch is the threshold shift, so ss and ff repeat tt to within 0.2 %. The
-mean of 0.55 mV is within one standard error (0.66 mV) of zero. The row
+mismatch is the threshold shift, so ss and ff repeat tt to within 0.3 %.
+ngspice draws a seed's threshold shifts device by device in the order of
+the netlist, so a drawing whose device list differs draws other shifts for
+the same seed, and the islands changed the list: the drawing in one island (D A B B A D)
+gave a sigma of 4.154 mV (0.967 of the estimate) on the same seeds in the
+run of 2026-12-25 (`doc/runs/signoff-2026-12-25.md`). Both lie within about
+1.3 standard errors of a 40-sample sigma (11 %) of the estimate. The mean
+of 0.58 mV is within one standard error (0.59 mV) of zero. The row
 `pair_width` holds the cell's width, ring and implant included, to at most
 3.96 um, two bitcell widths, and `tests/test_pair.py` holds that limit to the
 bitcell generator's width so that it follows the sizing.
@@ -347,10 +372,157 @@ signoff's own DRC, LVS and extraction judge the rival cells and their
 straps in context. They stand in for the lone-cell items that signoff
 cannot serve (see Sign-off).
 
+## Column periphery
+
+### The slice column_io
+
+`column_io` stands under two columns, the second the mirror of the first,
+so it is two bitcell widths wide (3.96 um), taken from the bitcell
+generator so that it follows the sizing. Its device table is
+`sustainbitcells/periphery/column.py`, which writes `xschem/column_io.sch`
+and its symbol (marked as written by it), and `sustainbitcells/periphery/slice.py`
+draws the layout. Each column holds, from the array down:
+
+| part | devices, W / L (um) a finger | what it does |
+|---|---|---|
+| precharge and equaliser | PBL, PBLB pfet 0.84 / 0.5, PEQ pfet 0.84 / 1.0, gates on PCH_B | pull BL and BLB to VDD and to each other while PCH_B is low |
+| keepers | KBL, KBLB pfet 0.84 / 1.0, each gate on the other bitline | hold the high bitline at VDD against leakage once the low one has fallen |
+| data inverter | IDP, IDN 0.84 / 0.35 | dn, the inverse of D |
+| write driver | six stacks a bitline, each WE_EN over data, nfet 0.84 / 0.35 | with WE_EN high, D high pulls BLB and D low pulls BL to VSS |
+| sense amplifier | StrongARM: tail nfet 0.84 / 1.0 on SAE, the matched_pair (BL on GA, BLB on GB), cross-coupled nfets 3 fingers of 0.84 / 0.35 and pfets 2 fingers of 0.84 / 1.0, four reset pfets 0.84 / 0.5 | while SAE is low the latch nodes oa, ob and the pair's drains sit at VDD; SAE high fires it, BL above BLB pulls ob low |
+| kick capacitors | KA, KB nfet 2 fingers of 0.84 / 0.84, gate on oa or ob, channel on SAE | lift oa and ob alike as SAE rises, so that the input pair works on the bitline difference longer before the cross-coupled devices take over and the latch's own mismatch counts less |
+| output latch | inverters 0.84 / 0.5 from oa and ob, a NOR latch of 0.84 / 0.5 | Q takes the decision while SAE is high and holds it while SAE is low, until the next read |
+
+No pfet that hangs on a bitline is shorter than 0.5 um, and the keepers and
+the equaliser are 1 um long, because at ff and 125 C a 0.5 um pfet leaks
+about 95 nA into a falling bitline and a 1 um one about 12 nA. The write
+driver has six stacks a bitline because with two the written bitline sat at
+27 mV at ff and 125 C and raised the 4 sigma cell's write need by 38 mV (see
+the review in `doc/design_review.rst`). The kick capacitors were added
+after the first drawing of the slice, whose sense offset sigma at ss was
+7.8 mV; with them it was 4.0 mV on the same seeds.
+
+The layout runs down the slice: the VDD and PCH_B rails, the n-well tap,
+one chain of precharge, equaliser and keepers, the data inverters, the
+write drivers of BL (12 gates a column) with a P+ tap above them, the WE_EN
+rail, the write drivers of BLB, the VSS rail, then column 0's matched pair
+and latch and column 1's. Column 1's bitlines pass over column 0's pair and
+latch on metal 4, D0 and D1 come up from the bottom on metal 4, and SAE
+runs down both edges on metal 3, so that every line that moves in a read
+passes over both sides of a latch alike. The ports VDD, VSS, PCH_B, WE_EN
+and SAE are rails across the slice, so slices side by side share them. It
+is 3.960 x 132.710 um (525.53 um2), about 2.9 times the height of the array
+above it: the pair's length, the 1 um devices and the write stacks are
+stacked along the column because the pitch is 1.98 um a column.
+
+`column_strap` is the slice under a strap column, 1.04 um wide: it carries
+every rail across and joins the VDD and VSS straps of the array's strap
+column to the slice's rails.
+
+### column_pair
+
+The strap every 8 columns shifts columns 8 to 15 by the strap's width, so
+the row of slices is placed by `sustainbitcells.rowplan`, the same plan that
+places the array's columns and strap columns. A slice serves an even column
+and the odd one after it, so columns 7 and 8, on both sides of the middle
+strap, belong to the slices of columns 6 and 7 and of 8 and 9. The cell
+`column_pair` is therefore columns 6 to 9 of the array generator with the
+middle strap column between them (`column_pair_array`, 16 rows, the dummy
+rows, the strap columns at both sides and the ring), with two column_io and
+three column_strap under them: 13.490 x 178.270 um, 712 devices, 29 ports.
+It is a cell of the sign-off, so DRC, LVS, extraction and LEF judge the
+slices at the block's column positions across the shift, and
+`tests/test_periphery.py` holds each slice's bitline tracks to its
+columns'.
+
+### Bench senseamp
+
+Bench `senseamp` (`benches/senseamp.py`) runs on the extracted column_io,
+one ngspice session a sample, with both columns' bitlines held by sources,
+the higher at VDD. SAE rises at 2 ns with a 0.2 ns edge. A switch presets Q before SAE
+rises: against the expected decision at the ends of the search, so that Q
+must flip both ways, and low at every probe of the bisection. For each column
+it bisects BL - BLB between -100 and +100 mV to 0.5 mV, changing the
+sources by `alter` between transients, and prints `sense_offset_mv`
+(column 0) and `sense_offset_odd_mv` (column 1): the input at which the
+column turns from reading 0 to reading 1. A sample that reads the same at
+both ends, a latch whose outputs stay within 10 mV of each other, or a Q on
+the wrong side of VDD/2 voids the run. Sign-off run of the column
+periphery's landing, 40 samples at each corner
+(`doc/runs/signoff-2026-12-25-column.md`):
+
+| corner | column 0 mean, sigma (mV) | column 0 \|mean\| + 4 sigma (mV), at most 30 | column 1 mean, sigma (mV) | column 1 \|mean\| + 4 sigma (mV), at most 30 | pair sigma (mV) |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.01, 5.247 | 22.00 | -1.04, 4.665 | 19.70 | 3.735 |
+| ss, -40 C | 0.98, 5.231 | 21.90 | -1.09, 4.652 | 19.69 | 3.739 |
+| ff, 125 C | 0.48, 6.234 | 25.41 | -1.38, 6.357 | 26.80 | 3.743 |
+
+Every goal `sense_offset_4sigma_X` and `sense_offset_odd_4sigma_X` is met.
+At tt the amplifier's sigma is 1.40 (column 0) and 1.25 (column 1) times
+the pair's, within the goals' 0.8 to 2, which catch a factor of 2. Taken in
+quadrature, the rest of the amplifier adds 3.7 and 2.8 mV. The bench does
+not part that rest by device. By the kit's Pelgrom term the cross-coupled
+nfets (3 fingers of 0.84 / 0.35 um a side) differ in threshold by a sigma
+of sqrt(2) * 5.456 / sqrt(0.84 * 0.35 * 3) = 8.2 mV between the sides, which
+reaches the input divided by the gain that the pair has built up when they
+take over; the kick capacitors exist to raise that gain. Column 1's sigma was 1.3 times column 0's in the run before
+the write driver grew (5.20 against 4.00 mV at tt), and is 0.89 times it
+now, on the same seeds. Both columns carry the same devices and mirrored
+wiring, and ngspice draws a seed's shifts device by device in the order of
+the netlist, so the 32 new devices of the write driver drew other shifts
+for the amplifiers: the gap between the columns is the scatter of a
+40-sample sigma (about 11 % a standard deviation), not a fault of one
+side. In the earlier run, a slice without Q0's coupling to the latch and
+one with SAE's coupling made equal on both sides left column 1's sigma as
+it was.
+
+The bench holds the bitlines by sources. In a read they float on their
+capacitance, and the latch's kickback moves them. A probe of the design
+review with the bitlines on 13 fF each and the same seeds gave 24.6 and
+18.7 mV at tt, 24.1 and 18.9 mV at ss, and 27.3 and 26.8 mV at ff (columns
+0 and 1) on this slice; it is not a bench of the sign-off, and the block's
+read margin rows, which read with floating bitlines, stand in
+`signoff/pending`.
+
+### Bench column_rw
+
+Bench `column_rw` (`benches/column_rw.py`) runs one nominal transient a
+corner on the extracted column_pair. Every cell starts holding the inverse
+of the first word (an initial condition that the transient frees). The
+bench writes the word 1 0 1 0 into row 0 of columns 6 to 9, so that columns
+7 and 8 take opposite data across the middle strap, reads it back, writes
+the inverse and reads that back. WL0 is driven by the bench at VDD, with no
+boost. A run whose cells or output latches lose their data fails. The
+timing is the bench's own, the first column of the datasheet
+(`doc/sram16x16.rst`):
+
+| corner | precharge | write pulse | SAE after WL | SAE high | largest step |
+|---|---|---|---|---|---|
+| tt, 27 C | 25 ns | 100 ns | 30 ns | 120 ns | 0.4 ns |
+| ss, -40 C | 300 ns | 300 ns | 300 ns | 1200 ns | 1 ns |
+| ff, 125 C | 12 ns | 50 ns | 10 ns | 45 ns | 0.2 ns |
+
+Sign-off run of the column periphery's landing
+(`doc/runs/signoff-2026-12-25-column.md`):
+
+| corner | `column_errors`, at most 0 | read difference at SAE (mV) | read time, SAE to Q settled (ns) | write time (ns) | precharge after a write (ns) | BL7 slope, first read (mV/ns) |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 0 | 209.6 | 66.6 | 5.70 | 17.2 | 8.83 |
+| ss, -40 C | 0 | 182.5 | 455.6 | 28.5 | 195.8 | 0.759 |
+| ff, 125 C | 0 | 273.6 | 23.9 | 2.33 | 7.79 | 38.77 |
+
+Every bit is read back right at every corner. The read difference is the
+least over four columns and two reads, the times the longest. The read time
+is mostly the StrongARM's regeneration at 0.6 V and the output latch; at ss
+Q settles 456 ns after SAE rises. The slope is BL7's fall from 10 to 50 mV
+below its start in the first read. `tests/test_column_rw.py` holds it to
+the bench cell's read current over BL7's capacitance with its devices, both
+at tt (see Second calculations).
+
 ## Sign-off
 
 `signoff run signoff/sram16x16.toml` judges DRC, LVS, extraction and LEF of
-all twelve cells and runs bench `cell` on the extracted bitcell over 40
+all fourteen cells and runs bench `cell` on the extracted bitcell over 40
 mismatch samples (seeds 1 to 40) at each corner: tt (27 C), ss (-40 C) and
 ff (125 C) of the specification, and the project's own skewed corners sf and
 fs at -40 and 125 C (`signoff/skewed.toml`, written by
@@ -358,7 +530,10 @@ fs at -40 and 125 C (`signoff/skewed.toml`, written by
 extracted matched_pair and bench `column` on the extracted array_column,
 each over 40 samples at tt, ss and ff (rows in `signoff/pair.toml` and
 `signoff/column.toml`), and bench `array_caps` on the extracted array16x16
-at each corner, nominal (`signoff/array.toml`). It also plants the faults
+at each corner, nominal (`signoff/array.toml`). Bench `senseamp` runs on
+the extracted column_io over 40 samples at tt, ss and ff
+(`signoff/senseamp.toml`), and bench `column_rw` on the extracted
+column_pair at each corner, nominal (`signoff/column_rw.toml`). It also plants the faults
 `access_l_min`, `replica_length` and `guard_ring_removed` (see Planted
 faults).
 
@@ -432,6 +607,20 @@ schematic netlist of bitcell. The figures below are from its run of
 | least write boost (tt sample 3, ss sample 5) | plain transients with `.ic` at the need and 5 mV below | -33 and -28 mV | written at the need, not written 5 mV below, both samples |
 | read N-curve margins (tt) | N-curve from a source straight on Q | 366.56 mV, 0.7917 uA, 196.32 mV, 0.4292 uA | the same to the digits shown |
 | SNM check | a copy of the analysis with a planted error (`tests/faults/snm_*.patch`) | clean: 0.09 mV | lost 1/sqrt(2): 86.3 mV, swapped lobes: 26.7 mV, both caught |
+
+The periphery's benches have their own comparisons, from the runs of
+`tests/test_senseamp.py` and `tests/test_column_rw.py` in the column
+periphery's landing, on the netlists built there:
+
+| figure | compared with | bench | second calculation |
+|---|---|---|---|
+| sense offset (tt, schematic of column_io, nominal and seed 3) | the same bench with a 10 mV source planted between BL0 and gate A of column 0's pair | nominal 0.0 mV, seed 3 -1.0 mV | 10.0 and 9.0 mV: moved by +10.0 mV, column 1 unmoved; a lost factor of 2 or a swapped sign would move it by 5 or -10 mV |
+| sense offset, sense of the input (tt, schematic) | column 0 with every net swapped with its twin on the other side | -1.0 mV (seed 3), +10.0 mV (nominal, planted) | +1.0 and -10.0 mV, column 1 unmoved |
+| BL7's slope in the first read (tt, schematic of column_pair) | the bench cell's read current over BL7's capacitance with its devices, by an AC run at the read's starting point | 22.32 mV/ns | 3.973e-7 A over 18.18 fF: 21.85 mV/ns (1.02) |
+| the same on the extracted column_pair | the same | 8.83 mV/ns | 3.973e-7 A over 46.40 fF: 8.56 mV/ns (1.03) |
+
+The tests hold the slope within 25 % of I / C, which catches a factor of 2
+or a slope taken on the wrong edge.
 
 The bitline leakage of one unaccessed cell at ss and -40 C was 6.61e-16 A at
 gmin 1e-15 S, 6.14e-17 A at 1e-18 S and 6.09e-17 A at 1e-21 S. The step from
@@ -539,7 +728,9 @@ commit 0cd2b76 on the same two cores, which is the host's load.
 
 ## Not built yet
 
-The column periphery, the row periphery with the boost, the replica timing
-and the block with its pattern bench are not built yet. Their rows stand in
-`signoff/pending`, and `doc/sram16x16.rst` describes the block as it will be
-built. The array and the primitives are the parts it is assembled from.
+The row periphery with the boost, the replica timing with the replica
+column's slice, the control and the block with its pattern bench are not
+built yet. Their rows stand in `signoff/pending` (among them the read margin
+rows, which need the replica timing), and `doc/sram16x16.rst` describes the
+block as it will be built. The array, the column periphery and the
+primitives are the parts it is assembled from.
