@@ -699,32 +699,35 @@ run.
 
 ## CI wall times
 
-Measured on a clean clone of commit 91a7113 with an empty HOME, on this
-machine with `.ci/run` held to two cores by `taskset -c 0,1`, while another
-sign-off run used the other six cores for its first 20 minutes. The times of
-single benches are the spans of their run folders.
+Measured on a clean clone of commit 122e40d with an empty HOME, on this
+machine with `.ci/run` held to two cores by `taskset -c 0,1` and nothing
+else running. The times of single benches are the spans of their run
+folders, and the sign-off's groups run side by side.
 
 | step | wall time |
 |---|---|
-| install Debian and Python packages, check tools | 16 s |
-| `make netlists layouts` | 17 s |
-| `make extracted`: `signoff extract` of bitcell, array_column and array16x16 | 24 s |
-| pytest, with the bench comparisons | 218 s |
-| guard-ring check of matched_pair, array_column and array16x16 | under 1 s each |
-| `signoff run`: DRC, LVS, extraction and LEF of twelve cells, the four groups side by side | 39 s |
-| `signoff run`: bench cell, 280 runs at seven corners | 1289 s |
-| `signoff run`: bench pair, 120 runs at three corners | 46 s |
-| `signoff run`: bench column, 121 runs (40 samples at three corners and a nominal run) | 145 s |
-| `signoff run`: bench array_caps, 3 nominal runs | 53 s |
-| `signoff run`: faults access_l_min (40 runs at ff, 313 s), replica_length (19 s) and guard_ring_removed (4 s), side by side | 314 s |
-| whole `.ci/run` | 2142 s (35.7 minutes) |
+| install Debian and Python packages, check tools | 6 s |
+| pytest, with the bench comparisons (1115 tests) | 162 s |
+| `signoff run`: DRC, LVS, extraction and LEF of fourteen cells | 12, 17, 17 and 4 s |
+| `signoff run`: bench cell, 280 runs at seven corners | 602 s |
+| `signoff run`: bench pair, 120 runs at three corners | 17 s |
+| `signoff run`: bench column, 121 runs | 42 s |
+| `signoff run`: bench array_caps, 3 nominal runs | 24 s |
+| `signoff run`: bench senseamp, 120 runs at three corners | 370 s |
+| `signoff run`: bench column_rw, 3 nominal runs | 29 s |
+| `signoff run`: all benches (group spec) | 1072 s |
+| `signoff run`: faults access_l_min, replica_length and guard_ring_removed | 130 s |
+| `make test` | 1384 s |
+| whole `.ci/run` | 1390 s (23.2 minutes) |
 
-The array adds about 6 minutes: the extraction step, about 90 s of its
-tests (`tests/test_array_caps.py` and `tests/test_column.py` each run
-ngspice on the extracted arrays), about 20 s of drawn checks, the column
-bench, the capacitance bench and the two faults. Bench cell, whose design
-did not change, took 1289 s against 863 s with bench pair in the landing of
-commit 0cd2b76 on the same two cores, which is the host's load.
+The column periphery adds about 8 minutes to this run: bench senseamp
+(370 s), bench column_rw (29 s), the tests of the slice and its benches
+(`tests/test_periphery.py`, `tests/test_senseamp.py` and
+`tests/test_column_rw.py`, 91 s on the same two cores), and the
+extraction and drawn checks of column_io and column_pair. The machine's
+load moves these times: bench cell, whose design did not change, took
+602 s here against 1289 and 1558 s in two CI runs of the array's landing
+on the same two cores, whose whole runs took 35.7 and 43.0 minutes.
 
 ## Not built yet
 
