@@ -3,10 +3,14 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# one thread for numpy too, as signoff shares the cores among runs
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -14,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 from sustainbitcells import splitcell  # noqa: E402
 from sustainbitcells.analysis import cellfigures, ncurve  # noqa: E402
 from sustainbitcells.analysis.curves import CurveError  # noqa: E402
-from sustainbitcells.analysis.search import SearchError, least_integer  # noqa: E402
+from sustainbitcells.analysis.search import (BracketMiss, SearchError, least_integer,  # noqa: E402
+                                              least_integer_guided)
 from sustainbitcells.analysis.snm import butterfly_snm  # noqa: E402
 from sustainbitcells.bench import BenchError, setup, start_session  # noqa: E402
 from sustainbitcells.ngspice import NgspiceError  # noqa: E402
@@ -47,6 +52,14 @@ GMIN = 1e-18
 NCURVE_MARGIN = 0.05
 NOISE_RESOLUTION = 0.5e-3
 
+# Each noise lobe is sought first in a bracket one resolution wide about the
+# butterfly lobe of the same sample. Counted on the 2 mV grid, the pair of
+# zeros vanishes just before it would meet, so the N-curve lobe lies at or
+# a little below the butterfly lobe: 0.48 mV below to 0.03 mV above it in 70
+# samples of the seven corners, each lobe bisected to 0.02 mV.
+LOBE_BELOW = 0.45e-3
+LOBE_ABOVE = 0.05e-3
+
 # write search bracket in mV and the write window
 BOOST_LOW = -200
 BOOST_HIGH = 300
@@ -56,6 +69,11 @@ WL_RISE = 10e-9
 SETTLE = 200e-9
 TRAN_STEP = 0.1e-9
 TRAN_MAX_STEP = 1e-9
+
+# The DC write need is sought first from the transient need down to this
+# many mV below it. The largest gap in the sign-off run of the column
+# periphery was 43 mV, at sf and -40 C.
+DC_REACH = 64
 
 # condition: (WL, BL, BLB) as shares of VDD
 CONDITIONS = {"hold": (0, 0, 1), "read": (1, 1, 1), "standby": (0, 1, 1)}
@@ -110,6 +128,7 @@ class Bench:
         self.spice = session
         self.vdd = vdd
         self.folder = folder
+        self.read_sweeps = None
 
     def condition(self, name, wordline=None):
         wl, bl, blb = CONDITIONS[name]
@@ -148,11 +167,31 @@ class Bench:
         forced, values = self.forced_sweep(node, start, stop, [read], step)
         return forced, values[read]
 
+    def node_sweep(self, node):
+        """Force one storage node past both rails and return its voltage, the other node and every source current."""
+        other = "qb" if node == "q" else "q"
+        names = (f"v({other})", f"i(vforce_{node})", "i(vsupply)", "i(vbl)", "i(vblb)")
+        return self.forced_sweep(node, -NCURVE_MARGIN, self.vdd + NCURVE_MARGIN, names)
+
     def butterfly(self, condition):
+        """Return the butterfly SNM of a condition.
+
+        A read takes both curves from the part of each node's sweep that lies
+        between the rails and keeps the sweeps, which also give the read
+        currents and the read N-curves.
+        """
         self.condition(condition)
         self.noise(0.0)
-        forward = self.sweep("q", 0.0, self.vdd, "v(qb)")
-        reverse = self.sweep("qb", 0.0, self.vdd, "v(q)")
+        if condition == "read":
+            self.read_sweeps = {node: self.node_sweep(node) for node in ("q", "qb")}
+            first = round(NCURVE_MARGIN / STEP)
+            last = first + round(self.vdd / STEP) + 1
+            (q, of_q), (qb, of_qb) = self.read_sweeps["q"], self.read_sweeps["qb"]
+            forward = (q[first:last], of_q["v(qb)"][first:last])
+            reverse = (qb[first:last], of_qb["v(q)"][first:last])
+        else:
+            forward = self.sweep("q", 0.0, self.vdd, "v(qb)")
+            reverse = self.sweep("qb", 0.0, self.vdd, "v(q)")
         for name, curve in (("forward", forward), ("reverse", reverse)):
             np.savetxt(self.folder / f"{condition}_{name}.txt", np.column_stack(curve), fmt="%.9e")
         return butterfly_snm(forward, reverse)
@@ -162,7 +201,8 @@ class Bench:
         voltage, branch = self.sweep(node, -NCURVE_MARGIN, self.vdd + NCURVE_MARGIN, f"i(vforce_{node})", step)
         return voltage, -branch
 
-    def noise_lobes(self, condition):
+    def noise_lobes(self, condition, butterfly):
+        """Return the noise lobes of a condition, sought first about its butterfly lobes."""
         self.condition(condition)
 
         def zeros_at(volts):
@@ -170,52 +210,65 @@ class Bench:
             return ncurve.zeros(*self.ncurve(step=COUNT_STEP), name=f"{condition} N-curve at {volts * 1e3:.2f} mV noise")
 
         try:
-            return ncurve.noise_lobes(zeros_at, self.vdd, NOISE_RESOLUTION)
+            try:
+                return ncurve.noise_lobes_near(zeros_at, self.vdd, butterfly, LOBE_BELOW, LOBE_ABOVE, NOISE_RESOLUTION)
+            except BracketMiss as miss:
+                progress(f"{condition}: {miss}, so the full bracket is searched")
+                return ncurve.noise_lobes(zeros_at, self.vdd, NOISE_RESOLUTION)
         finally:
             self.noise(0.0)
 
-    def read_margins(self):
-        self.condition("read")
-        self.noise(0.0)
-        sides = []
-        for node in ("q", "qb"):
-            voltage, current = self.ncurve(node)
-            np.savetxt(self.folder / f"read_ncurve_{node}.txt", np.column_stack((voltage, current)), fmt="%.9e")
-            sides.append(ncurve.margins(voltage, current, name=f"read N-curve of {node}"))
-        return sides
-
-    def state_currents(self, node):
-        """Return the branch currents at the stable point where node holds 0.
+    def state_currents(self, node, swept):
+        """Return the branch currents at the stable point where node holds 0, from its node_sweep.
 
         The N-curve of that node crosses zero there with the forcing path
         carrying no current, so the cell is in its own state, read bump and
         all. Each branch current is interpolated at the crossing.
         """
-        names = ("i(vsupply)", "i(vbl)", "i(vblb)")
-        forcing = f"i(vforce_{node})"
-        voltage, branches = self.forced_sweep(node, -NCURVE_MARGIN, self.vdd + NCURVE_MARGIN, (forcing, *names))
-        into_node = -branches.pop(forcing)
+        voltage, values = swept
+        into_node = -values[f"i(vforce_{node})"]
         stable = ncurve.zeros(voltage, into_node, name=f"N-curve of {node}")[0]
         if stable > self.vdd / 2:
             raise CurveError(f"{node} has no stable point near 0 V, the cell holds only the other state")
-        return {name: float(np.interp(stable, voltage, values)) for name, values in branches.items()}
+        return {name: float(np.interp(stable, voltage, values[name])) for name in ("i(vsupply)", "i(vbl)", "i(vblb)")}
 
     def currents(self, condition):
-        """Return the branch currents of both data states, Q holding 0 first."""
+        """Return the branch currents of both data states, Q holding 0 first.
+
+        A read uses the sweeps that its butterfly kept.
+        """
+        if condition == "read":
+            if self.read_sweeps is None:
+                raise CurveError("the read butterfly has not run, so there are no read sweeps")
+            return [self.state_currents(node, self.read_sweeps[node]) for node in ("q", "qb")]
         self.condition(condition)
         self.noise(0.0)
-        return [self.state_currents("q"), self.state_currents("qb")]
+        return [self.state_currents(node, self.node_sweep(node)) for node in ("q", "qb")]
+
+    def read_margins(self):
+        """Return the read N-curve margins of both nodes, from the sweeps that the read butterfly kept."""
+        if self.read_sweeps is None:
+            raise CurveError("the read butterfly has not run, so there are no read sweeps")
+        sides = []
+        for node in ("q", "qb"):
+            voltage, values = self.read_sweeps[node]
+            current = -values[f"i(vforce_{node})"]
+            np.savetxt(self.folder / f"read_ncurve_{node}.txt", np.column_stack((voltage, current)), fmt="%.9e")
+            sides.append(ncurve.margins(voltage, current, name=f"read N-curve of {node}"))
+        return sides
 
     def written_dc(self, side, boost_mv):
-        """True when the write N-curve at this boost has its one zero on the written side."""
+        """Return whether the write N-curve at this boost has its one zero on the written side, and its margin."""
         level = self.vdd + boost_mv * 1e-3
         self.condition("read", wordline=level)
         if side == "q":
             self.bitlines(0.0, self.vdd)
         else:
             self.bitlines(self.vdd, 0.0)
-        found = ncurve.zeros(*self.ncurve(step=COUNT_STEP), name=f"write N-curve of {side} at {boost_mv} mV")
-        return len(found) == 1 and ((found[0] < self.vdd / 2) == (side == "q"))
+        voltage, current = self.ncurve(step=COUNT_STEP)
+        found = ncurve.zeros(voltage, current, name=f"write N-curve of {side} at {boost_mv} mV")
+        written = len(found) == 1 and bool((found[0] < self.vdd / 2) == (side == "q"))
+        return written, ncurve.write_margin(voltage, current, self.vdd, written_low=side == "q")
 
     def written_tran(self, side, boost_mv):
         """True when a write pulse at this boost flips the cell and it holds after WL falls."""
@@ -246,10 +299,23 @@ class Bench:
             progress(f"write of {side} at {boost_mv} mV undecided (Q {q:.4f} V, QB {qb:.4f} V), counted as not written")
         return outcome == "written"
 
-    def write_need(self, written):
+    def tran_needs(self):
+        """Return the least boost in mV that writes Q and QB within the window."""
+        return [least_integer(lambda boost: self.written_tran(side, boost), BOOST_LOW, BOOST_HIGH)
+                for side in ("q", "qb")]
+
+    def dc_needs(self, tran_needs):
+        """Return the least boost in mV that writes Q and QB in DC, sought first below the transient needs."""
         needs = []
-        for side in ("q", "qb"):
-            needs.append(least_integer(lambda boost: written(side, boost), BOOST_LOW, BOOST_HIGH))
+        for side, top in zip(("q", "qb"), tran_needs):
+            bottom = max(top - DC_REACH, BOOST_LOW)
+            try:
+                if bottom >= top:
+                    raise BracketMiss(f"the transient need is the bottom of the full bracket, {BOOST_LOW} mV")
+                needs.append(least_integer_guided(lambda boost: self.written_dc(side, boost), bottom, top))
+            except BracketMiss as miss:
+                progress(f"DC write of {side}: {miss}, so the full bracket is searched")
+                needs.append(least_integer(lambda boost: self.written_dc(side, boost)[0], BOOST_LOW, BOOST_HIGH))
         return needs
 
 
@@ -290,16 +356,16 @@ def main():
             report(f"{condition}_snm_mv", min(butterfly[condition]) * 1e3)
             if args.skip_snm_check:
                 continue
-            found = bench.noise_lobes(condition)
+            found = bench.noise_lobes(condition, result)
             lobes[condition] = (found.low_lobe, found.high_lobe)
             progress(f"{condition}: butterfly lobes {result.low_lobe * 1e3:.3f} and {result.high_lobe * 1e3:.3f} mV, "
                      f"N-curve lobes {found.low_lobe * 1e3:.3f} and {found.high_lobe * 1e3:.3f} mV")
         if not args.skip_snm_check:
             report("snm_gap_mv", cellfigures.snm_gap(butterfly, lobes) * 1e3)
 
-        # least write boost, DC then within the write window
-        dc_needs = bench.write_need(bench.written_dc)
-        tran_needs = bench.write_need(bench.written_tran)
+        # least write boost within the write window, then in DC at or below it
+        tran_needs = bench.tran_needs()
+        dc_needs = bench.dc_needs(tran_needs)
         progress(f"write boost of Q and QB: DC {dc_needs[0]} and {dc_needs[1]} mV, "
                  f"in the window {tran_needs[0]} and {tran_needs[1]} mV")
         for side, dc_need, tran_need in zip(("Q", "QB"), dc_needs, tran_needs):

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from sustainbitcells.analysis.ncurve import (CurveError, NoiseLobes, SearchError, margins, noise_lobes,
+from sustainbitcells.analysis.ncurve import (BracketMiss, CurveError, NoiseLobes, SearchError, margins, noise_lobes,
+                                             noise_lobes_near, write_margin,
                                              zeros)
 
 VDD = 0.6
@@ -305,3 +306,113 @@ def test_garbled_resolution_is_refused(resolution):
 
     with pytest.raises((CurveError, SearchError)):
         noise_lobes(Latch(0.18, 0.15), VDD, resolution=resolution)
+
+
+# noise lobes about a guess
+BELOW = 0.45e-3
+ABOVE = 0.05e-3
+
+
+@pytest.mark.parametrize("low_edge, high_edge", [(0.18003, 0.14960), (0.14960, 0.18003)])
+def test_lobes_near_guess_cost_two_curves_each(low_edge, high_edge):
+    latch = Latch(low_edge, high_edge)
+    lobes = noise_lobes_near(latch, VDD, NoiseLobes(0.18, 0.15) if low_edge > high_edge else NoiseLobes(0.15, 0.18),
+                             BELOW, ABOVE, RESOLUTION)
+    report(f"bistable from {-high_edge} to {low_edge} V, guessed at the rounded edges", lobes, latch)
+
+    assert low_edge - RESOLUTION <= lobes.low_lobe < low_edge
+    assert high_edge - RESOLUTION <= lobes.high_lobe < high_edge
+    assert len(latch.asked) == 4
+
+
+@pytest.mark.parametrize("lobe", ["low", "high"])
+@pytest.mark.parametrize("offset, end", [(0.5e-3, "bottom"), (-0.1e-3, "top")])
+def test_lobes_near_a_wrong_guess_miss_and_name_the_lobe(lobe, offset, end):
+    # The guess lies offset above the true edge of one lobe.
+    guess = NoiseLobes(0.18 + (offset if lobe == "low" else 0.0), 0.15 + (offset if lobe == "high" else 0.0))
+    print(f"edges 0.18 and 0.15 V, guess {guess}")
+
+    with pytest.raises(BracketMiss, match=f"{lobe} lobe .*the {end} of the narrowed bracket"):
+        noise_lobes_near(Latch(0.18, 0.15), VDD, guess, BELOW, ABOVE, RESOLUTION)
+
+
+def test_lobes_near_a_missing_state():
+    latch = Latch(0.2, -0.02)
+    lobes = noise_lobes_near(latch, VDD, NoiseLobes(0.2002, -0.0198), BELOW, ABOVE, RESOLUTION)
+    report("bistable from 0.02 to 0.2 V", lobes, latch)
+
+    assert 0.2 - RESOLUTION <= lobes.low_lobe < 0.2
+    assert -0.02 - RESOLUTION <= lobes.high_lobe < -0.02
+
+
+@pytest.mark.parametrize("answer", [
+    pytest.param([], id="empty list"),
+    pytest.param(None, id="None"),
+    pytest.param([0.1, 0.2], id="even count"),
+])
+def test_lobes_near_refuse_garbled_zeros(answer):
+    print(f"zeros_at returns {answer!r}")
+
+    with pytest.raises(CurveError):
+        noise_lobes_near(lambda noise: answer, VDD, NoiseLobes(0.18, 0.15), BELOW, ABOVE)
+
+
+@pytest.mark.parametrize("guess, below, above", [
+    pytest.param(None, BELOW, ABOVE, id="no guess"),
+    pytest.param(NoiseLobes(math.nan, 0.15), BELOW, ABOVE, id="NaN lobe"),
+    pytest.param(NoiseLobes(0.18, "0.15"), BELOW, ABOVE, id="string lobe"),
+    pytest.param(NoiseLobes(0.18, 0.15), -BELOW, -ABOVE, id="empty bracket"),
+    pytest.param(NoiseLobes(0.18, 0.15), None, ABOVE, id="None reach"),
+])
+def test_lobes_near_refuse_garbled_guess(guess, below, above):
+    print(f"guess {guess!r}, reach {below!r} below and {above!r} above")
+
+    with pytest.raises(SearchError) as raised:
+        noise_lobes_near(Latch(0.18, 0.15), VDD, guess, below, above)
+    assert not isinstance(raised.value, BracketMiss)
+
+
+# write margin
+def write_curve(old_state_gap):
+    """N-curve of Q under a write: a dip near 0.5 V that reaches old_state_gap uA below zero."""
+    knots = np.array([(-0.05, -30), (0.02, 5), (0.2, 20), (0.5, -old_state_gap), (0.65, 30)])
+
+    # 0.5 V is a sample point, so the bottom of the dip is sampled
+    voltage = np.linspace(-0.05, 0.65, 351)
+    return voltage, np.interp(voltage, knots[:, 0], knots[:, 1]) * MICRO
+
+
+@pytest.mark.parametrize("gap", [8.0, 0.5, -0.5, -8.0])
+def test_write_margin_follows_the_old_state(gap):
+    voltage, current = write_curve(gap)
+    found = write_margin(voltage, current, VDD, written_low=True)
+    count = zeros(voltage, current).size
+    print(f"dip {gap} uA below zero: {count} zeros, margin {found / MICRO:.3f} uA")
+
+    assert found == pytest.approx(-gap * MICRO, abs=EXACT)
+    assert (found > 0) == (count == 1)
+
+
+@pytest.mark.parametrize("gap", [8.0, -8.0])
+def test_write_margin_of_a_write_to_one_is_the_mirror(gap):
+    voltage, current = write_curve(gap)
+    mirrored_voltage, mirrored_current = VDD - voltage[::-1], -current[::-1]
+    found = write_margin(mirrored_voltage, mirrored_current, VDD, written_low=False)
+    print(f"mirrored dip {gap} uA: margin {found / MICRO:.3f} uA")
+
+    assert found == pytest.approx(write_margin(voltage, current, VDD, written_low=True), abs=EXACT)
+
+
+@pytest.mark.parametrize("voltage, current, vdd, written_low", [
+    pytest.param(np.linspace(0.0, 0.6, 5), np.linspace(-1, 1, 5), VDD, True, id="too short"),
+    pytest.param(np.linspace(0.0, 0.6, 20), np.full(20, math.nan), VDD, True, id="NaN current"),
+    pytest.param(np.linspace(0.0, 0.6, 20), np.linspace(-1, 1, 20), math.nan, True, id="NaN VDD"),
+    pytest.param(np.linspace(0.0, 0.6, 20), np.linspace(-1, 1, 20), VDD, 1, id="int side"),
+    pytest.param(np.linspace(0.0, 0.2, 20), np.linspace(-1, 1, 20), VDD, True, id="below VDD/2"),
+    pytest.param(None, np.linspace(-1, 1, 20), VDD, True, id="no voltage"),
+])
+def test_write_margin_refuses_garbled_curve(voltage, current, vdd, written_low):
+    print(f"write margin of a garbled input, VDD {vdd!r}, written_low {written_low!r}")
+
+    with pytest.raises(CurveError):
+        write_margin(voltage, current, vdd, written_low)

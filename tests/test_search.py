@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from sustainbitcells.analysis.search import SearchError, first_passing, largest_passing, least_integer
+from sustainbitcells.analysis.search import (BracketMiss, SearchError, first_passing, largest_passing,
+                                             largest_passing_near, least_integer, least_integer_guided)
 
 RESOLUTION = 1e-3
 
@@ -171,3 +172,133 @@ def test_first_passing_refuses_garbled_step(step):
 
     with pytest.raises(SearchError):
         first_passing(lambda value: value >= 0.5, -1.0, 2.0, step)
+
+
+# narrowed bracket of a largest passing value
+@pytest.mark.parametrize("answer", [0.4002, 0.4004, 0.40049])
+def test_largest_passing_near_takes_bracket_that_holds(answer):
+    asked = []
+
+    def below(value):
+        asked.append(value)
+        return value < answer
+
+    found = largest_passing_near(below, 0.4, 0.4005, 0.5e-3)
+    print(f"answer {answer} in [0.4, 0.4005]: found {found} after {len(asked)} calls")
+
+    assert found == 0.4
+    assert asked == [0.4, 0.4005]
+
+
+def test_largest_passing_near_bisects_a_wider_bracket():
+    found = largest_passing_near(lambda value: value < 0.4012, 0.4, 0.402, 0.5e-3)
+    print(f"answer 0.4012 in [0.4, 0.402]: found {found}")
+
+    assert 0.4012 - 0.5e-3 <= found < 0.4012
+
+
+@pytest.mark.parametrize("answer, end", [(0.3999, "bottom"), (0.4006, "top")])
+def test_largest_passing_near_misses_at_either_end(answer, end):
+    print(f"answer {answer} outside [0.4, 0.4005]")
+
+    with pytest.raises(BracketMiss, match=f"the {end} of the narrowed bracket"):
+        largest_passing_near(lambda value: value < answer, 0.4, 0.4005, 0.5e-3)
+
+
+def test_bracket_miss_is_a_search_error():
+    # A caller that does not fall back still stops on a miss.
+    assert issubclass(BracketMiss, SearchError)
+
+
+# guided least integer
+class Margin:
+    """Threshold predicate with a margin, recording every value it is asked about."""
+
+    def __init__(self, answer, margin):
+        self.answer = answer
+        self.margin = margin
+        self.asked = []
+
+    def __call__(self, value):
+        self.asked.append(value)
+        return value >= self.answer, float(self.margin(value))
+
+
+def linear(answer):
+    return lambda value: value - answer + 0.5
+
+
+def convex(answer):
+    # A margin that bends like the write N-curve's at ss, steep below the answer.
+    return lambda value: (value - answer + 0.5) * (3.0 if value < answer else 0.4)
+
+
+@pytest.mark.parametrize("shape", [linear, convex])
+@pytest.mark.parametrize("answer", [-63, -62, -50, -33, -2, -1, 0])
+def test_guided_least_integer_finds_answer_anywhere_in_bracket(shape, answer):
+    evaluate = Margin(answer, shape(answer))
+    found = least_integer_guided(evaluate, -64, 0)
+    print(f"{shape.__name__} margin, answer {answer} in [-64, 0]: found {found} after {evaluate.asked}")
+
+    assert found == answer
+    assert len(evaluate.asked) <= 2 + 2 * math.ceil(math.log2(64))
+
+
+@pytest.mark.parametrize("answer", [0, -1])
+def test_guided_least_integer_near_the_top_is_cheap(answer):
+    evaluate = Margin(answer, linear(answer))
+    found = least_integer_guided(evaluate, -64, 0)
+    print(f"answer {answer} in [-64, 0]: found {found} after {evaluate.asked}")
+
+    assert found == answer
+    assert len(evaluate.asked) <= 4
+
+
+@pytest.mark.parametrize("margin", [
+    pytest.param(lambda value: 1.0, id="flat"),
+    pytest.param(lambda value: -value, id="falling"),
+    pytest.param(lambda value: math.sin(value), id="wavy"),
+])
+@pytest.mark.parametrize("answer", [-60, -17, -1])
+def test_guided_least_integer_is_right_with_a_misleading_margin(margin, answer):
+    evaluate = Margin(answer, margin)
+    found = least_integer_guided(evaluate, -64, 0)
+    print(f"answer {answer} in [-64, 0]: found {found} after {len(evaluate.asked)} calls")
+
+    assert found == answer
+
+
+@pytest.mark.parametrize("answer, end", [(1, "does not pass at the top"), (-64, "passes at the bottom"),
+                                         (-70, "passes at the bottom")])
+def test_guided_least_integer_misses_at_either_end(answer, end):
+    evaluate = Margin(answer, linear(answer))
+    print(f"answer {answer} for the bracket [-64, 0]")
+
+    with pytest.raises(BracketMiss, match=end):
+        least_integer_guided(evaluate, -64, 0)
+    assert len(evaluate.asked) <= 2
+
+
+@pytest.mark.parametrize("given", [
+    pytest.param(True, id="bare bool"),
+    pytest.param((True,), id="one item"),
+    pytest.param((1, 0.5), id="int for passes"),
+    pytest.param((True, math.nan), id="NaN margin"),
+    pytest.param((True, None), id="None margin"),
+    pytest.param((True, "0.5"), id="string margin"),
+    pytest.param(None, id="None"),
+])
+def test_guided_least_integer_refuses_garbled_evaluation(given):
+    print(f"evaluation gives {given!r}")
+
+    with pytest.raises(SearchError) as raised:
+        least_integer_guided(lambda value: given, -64, 0)
+    assert not isinstance(raised.value, BracketMiss)
+
+
+@pytest.mark.parametrize("low, high", [(5, 5), (6, 5), (2.5, 8), (2, 8.5), (math.nan, 8), (2, None)])
+def test_guided_least_integer_refuses_bad_bracket(low, high):
+    print(f"bracket {low!r} to {high!r}")
+
+    with pytest.raises(SearchError):
+        least_integer_guided(Margin(5, linear(5)), low, high)

@@ -7,7 +7,7 @@ from numbers import Real
 import numpy as np
 
 from .curves import CurveError
-from .search import SearchError, first_passing, largest_passing
+from .search import BracketMiss, SearchError, first_passing, largest_passing, largest_passing_near
 
 
 @dataclass(frozen=True)
@@ -107,17 +107,10 @@ class NoiseLobes:
     high_lobe: float
 
 
-def noise_lobes(zeros_at, vdd, resolution=0.5e-3, scan_step=5e-3):
-    """Find both noise lobes by bisection on the series noise voltage.
-
-    zeros_at(noise) returns the zeros of the N-curve with that noise on both
-    inverter inputs. The cell is bistable where it finds three, and the
-    bistable range of noise runs from minus the high lobe to the low lobe.
-    """
-    for name, value in (("VDD", vdd), ("resolution", resolution), ("scan step", scan_step)):
+def _bistable_test(zeros_at, vdd, resolution):
+    for name, value in (("VDD", vdd), ("resolution", resolution)):
         if isinstance(value, bool) or not isinstance(value, Real) or not 0 < value < math.inf:
             raise SearchError(f"{name} is not a positive finite number: {value!r}")
-    limit = vdd / 2
 
     def counted(noise):
         found = zeros_at(noise)
@@ -127,6 +120,21 @@ def noise_lobes(zeros_at, vdd, resolution=0.5e-3, scan_step=5e-3):
 
     def bistable(noise):
         return len(counted(noise)) >= 3
+
+    return counted, bistable
+
+
+def noise_lobes(zeros_at, vdd, resolution=0.5e-3, scan_step=5e-3):
+    """Find both noise lobes by bisection on the series noise voltage.
+
+    zeros_at(noise) returns the zeros of the N-curve with that noise on both
+    inverter inputs. The cell is bistable where it finds three, and the
+    bistable range of noise runs from minus the high lobe to the low lobe.
+    """
+    if isinstance(scan_step, bool) or not isinstance(scan_step, Real) or not 0 < scan_step < math.inf:
+        raise SearchError(f"scan step is not a positive finite number: {scan_step!r}")
+    counted, bistable = _bistable_test(zeros_at, vdd, resolution)
+    limit = vdd / 2
 
     # find a noise voltage inside the bistable range
     at_zero = counted(0.0)
@@ -143,4 +151,51 @@ def noise_lobes(zeros_at, vdd, resolution=0.5e-3, scan_step=5e-3):
     return NoiseLobes(low_lobe=low_lobe, high_lobe=high_lobe)
 
 
-__all__ = ["CurveError", "NCurveMargins", "NoiseLobes", "SearchError", "margins", "noise_lobes", "zeros"]
+def noise_lobes_near(zeros_at, vdd, guess, below, above, resolution=0.5e-3):
+    """Find both noise lobes in narrowed brackets from below under to above over the lobes of guess.
+
+    guess holds low_lobe and high_lobe from another method, the butterfly.
+    Both ends of each bracket are tried before it is used, and BracketMiss
+    names the lobe whose bracket does not hold it.
+    """
+    counted, bistable = _bistable_test(zeros_at, vdd, resolution)
+    for name, value in (("guessed low lobe", getattr(guess, "low_lobe", None)),
+                        ("guessed high lobe", getattr(guess, "high_lobe", None)),
+                        ("reach below", below), ("reach above", above)):
+        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+            raise SearchError(f"{name} is not a finite number: {value!r}")
+    if below + above <= 0:
+        raise SearchError(f"narrowed bracket from {-below:.6g} to {above:.6g} about the guess is empty")
+
+    found = {}
+    for lobe, test in (("low", bistable), ("high", lambda noise: bistable(-noise))):
+        centre = getattr(guess, f"{lobe}_lobe")
+        try:
+            found[lobe] = largest_passing_near(test, centre - below, centre + above, resolution)
+        except BracketMiss as miss:
+            raise BracketMiss(f"{lobe} lobe {miss}") from None
+    return NoiseLobes(low_lobe=found["low"], high_lobe=found["high"])
+
+
+def write_margin(voltage, current, vdd, written_low):
+    """Return how far a write N-curve of Q clears zero where the state being written over would sit.
+
+    written_low says that the write drives Q low, so the old state holds Q
+    high and its stable point and the trip point meet in the upper half,
+    where the current into Q dips below zero while they stand. The margin
+    is the least current there, positive once the old state is gone. A write
+    that drives Q high mirrors this in the lower half with the sign turned.
+    """
+    voltage, current = _checked(voltage, current, "write N-curve")
+    if isinstance(vdd, bool) or not isinstance(vdd, Real) or not 0 < vdd < math.inf:
+        raise CurveError(f"VDD is not a positive finite number: {vdd!r}")
+    if not isinstance(written_low, bool):
+        raise CurveError(f"written_low must be True or False, not {written_low!r}")
+    half = voltage >= vdd / 2 if written_low else voltage <= vdd / 2
+    if not half.any() or half.all():
+        raise CurveError(f"write N-curve from {voltage[0]:.4g} to {voltage[-1]:.4g} V does not span VDD/2")
+    return float(current[half].min()) if written_low else float(-current[half].max())
+
+
+__all__ = ["BracketMiss", "CurveError", "NCurveMargins", "NoiseLobes", "SearchError", "margins", "noise_lobes",
+           "noise_lobes_near", "write_margin", "zeros"]
