@@ -55,7 +55,7 @@ NOISE_RESOLUTION = 0.5e-3
 # Each noise lobe is sought first in a bracket one resolution wide about the
 # butterfly lobe of the same sample. Counted on the 2 mV grid, the pair of
 # zeros vanishes just before it would meet, so the N-curve lobe lies at or
-# a little below the butterfly lobe: 0.48 mV below to 0.03 mV above it in 70
+# a little below the butterfly lobe: 0.48 mV below to 0.02 mV above it in 70
 # samples of the seven corners, each lobe bisected to 0.02 mV.
 LOBE_BELOW = 0.45e-3
 LOBE_ABOVE = 0.05e-3

@@ -564,14 +564,34 @@ analysis runs with gmin at 1e-18 S.
 | figure | how it is found |
 |---|---|
 | `hold_snm_mv`, `read_snm_mv` | butterfly curves of Q forced and QB forced, hold with WL and BL at VSS and BLB at VDD, read with WL, BL and BLB at VDD; the side of the largest square in the smaller lobe, negative where a lobe is missing |
-| `snm_gap_mv` | each lobe found again as the largest series noise at which the N-curve keeps three zeros, by bisection to 0.5 mV; the largest distance between a butterfly lobe and its N-curve lobe, over both lobes of hold and read |
+| `snm_gap_mv` | each lobe found again as the largest series noise at which the N-curve keeps three zeros, to 0.5 mV; the largest distance between a butterfly lobe and its N-curve lobe, over both lobes of hold and read |
 | `write_boost_mv` | least rise of WL above VDD, on a 1 mV grid from -200 to +300 mV, at which a 100 ns pulse writes the cell and the cell keeps the data 200 ns after WL falls (storage nodes at least VDD/2 apart the right way); each side in turn, the worse kept; a cell not written at +300 mV voids the run |
-| `write_boost_dc_mv` | the same search with the DC criterion (the write N-curve has its one zero on the written side); a sample whose DC need exceeds its transient need voids the run |
+| `write_boost_dc_mv` | the same search with the DC criterion (the write N-curve has its one zero on the written side), at or below the transient need; a sample whose DC need exceeds its transient need voids the run |
 | `iread_log` | log10 of the current from a precharged bitline into the side that holds 0, WL at VDD, taken at the cell's own stable point (the low zero of the N-curve, read bump included); the weaker side |
 | `ileak_log` | log10 of the bitline current with WL at VSS and both bitlines at VDD into the side that holds 0; the leakier side |
 | `read_to_leak` | read current over 15 times the leakage, of the same sample |
 | `pstat_pw` | VDD times the currents of the supply and both bitline sources with WL at VSS and both bitlines at VDD, mean of the two data states |
 | `svnm_mv`, `sinm_ua`, `wtv_mv`, `wti_ua` | margins of the read N-curve of each storage node, the worse node, for the datasheet |
+
+The searches start from what the sample has already shown, and each
+narrowed bracket is tried at both ends before it is used:
+
+- Each noise lobe is sought first between 0.45 mV below and 0.05 mV above
+  the butterfly lobe of the same sample, which takes two N-curves. Counted
+  on the 2 mV grid, the pair of zeros vanishes just before it would meet, so
+  the N-curve lobe lies at or a little below the butterfly lobe.
+- The DC write need is sought first from the transient need down to 64 mV
+  below it. The probes fall where the line through the margins of the
+  nearest written and unwritten points crosses zero. The margin is the
+  least current by which the write N-curve clears zero where the old state
+  would sit. The pass or fail of each probe still comes from the count of
+  zeros alone.
+
+Where a narrowed bracket misses, the bench prints that the full bracket is
+searched and searches it, so a narrowed bracket never sets a figure of its
+own. The read butterfly takes its curves from sweeps of Q and QB that run
+past both rails, and these same sweeps give the read currents and the read
+N-curves.
 
 Results of the sign-off run of 2026-12-25 on the extracted bitcell, 40
 samples at each corner (`doc/runs/signoff-2026-12-25.md`):
@@ -589,6 +609,35 @@ most 3 mV, worst 0.76 mV). The static power per cell is 125 pW at tt,
 0.0053 pW at ss and 70 nW at ff. At sf both skewed corners meet every row. At
 fs the hold and write rows fail, and they stand in `signoff/pending` with
 their figures, because the area row forbids the length they need.
+
+### Cost of bench cell
+
+One sample of the bench at four corners, before the narrowed searches
+(commit 3293e32) and after them (commit 3ca6c28), on sample 1 of the
+extracted bitcell of the sign-off run of the column periphery. Each figure
+is the median of three runs under cProfile on an idle 8-core AMD EPYC
+machine with 24 GB (`doc/runs/compare_cell.py profile`). The start is the
+interpreter, NumPy and reading the kit's models. The read butterfly now
+sweeps past both rails, and its sweeps also give the read currents and
+margins, so the butterflies take longer and the currents less.
+
+| group (s) | tt, 27 C | ss, -40 C | ff, 125 C | fs, -40 C |
+|---|---|---|---|---|
+| butterflies of hold and read | 0.23 / 0.27 | 0.34 / 0.38 | 0.20 / 0.22 | 0.23 / 0.25 |
+| noise lobes of hold and read | 1.50 / 0.28 | 1.97 / 0.33 | 1.36 / 0.21 | 1.55 / 0.25 |
+| transient write search | 0.25 / 0.28 | 0.25 / 0.25 | 0.24 / 0.25 | 0.27 / 0.26 |
+| DC write search | 0.70 / 0.21 | 0.94 / 0.56 | 0.64 / 0.16 | 0.70 / 0.32 |
+| currents and read margins | 0.37 / 0.14 | 0.54 / 0.18 | 0.35 / 0.11 | 0.38 / 0.13 |
+| start | 0.38 / 0.36 | 0.37 / 0.48 | 0.38 / 0.38 | 0.37 / 0.36 |
+| whole sample | 3.43 / 1.54 | 4.41 / 2.18 | 3.17 / 1.33 | 3.50 / 1.57 |
+| after over before | 0.45 | 0.49 | 0.42 | 0.45 |
+
+Both versions ran on every sample of the seven corners, 280 in all, and
+every figure agreed (`doc/runs/cell-bench-speed-2026-12-25.md`). The ten
+figures that come from no search were equal as printed in every sample, the
+write needs of both sides were equal, and the N-curve lobes moved by at most
+0.48 mV, within their 0.5 mV resolution. The bench took 456 s over the 280
+samples against 1037 s before, on four workers of the same machine.
 
 ## Second calculations
 
