@@ -634,3 +634,115 @@ findings, with what was done:
 
 Findings 15 and 17 of the second round of the plan review are covered by
 the runs named in their rows above.
+
+Third round of the plan review
+------------------------------
+
+The third round read the plan of the row periphery and write boost, the
+control and timing, the pattern bench and the CI budget, and ran short
+decks on the extracted array and on single devices. Its findings 18 to 22
+continue the numbers of the second round. The same round replaced the
+plan's shared boost rail by a kick capacitor a row, because
+pfet_01v8_lvt leaks about as much at ff and 125 C as it drives at ss and
+-40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - RWL stayed on through a write, so the replica cells pulled RBL to
+       VSS in every write, and RBL (about 68 fF) did not precharge within
+       the low time at ss. A read after a write fired SAE at once, and
+       nothing gated SAE with WE, so Q took D on writes.
+     - high
+     - RWL is enabled in reads only (RWLEN) and SAE fires in reads only;
+       the replica's precharge is sized for its load; an own row holds RBL
+       and every bitline within 10 mV of VDD at the end of the least low
+       time at ss.
+     - The row periphery drives RWL from its own input RWLEN
+       (``row_io``'s device table). The control's bench and the block's
+       pattern bench (control and block parts) judge the precharge row and
+       the reads after reads and after writes; they stand in
+       ``signoff/pending``.
+   * - 19
+     - The replica was matched to the bare array's bitline, while in the
+       block each bitline also carries its column slice, so the ratio falls
+       to 0.77 and the weak cell's difference at SAE at ss to 28 mV or less.
+     - high
+     - The replica column's slice loads RBL with k times a column slice's
+       load, and ``replica_load`` is judged again on the block's
+       extraction.
+     - The control part (the replica column's slice) and the block part
+       (``replica_load`` on the block, and the read margin rows), in
+       ``signoff/pending``.
+   * - 20
+     - The input latches opened at the falling edge, which also ends WLEN
+       and WE_EN, so an inverted D or A could reach a bitline or another
+       wordline while the selected wordline was still high; at ff and
+       125 C a nominal cell is written by a 0.45 ns wordline pulse.
+     - medium
+     - The latches open only after the selected wordline is back at VSS
+       and WE_EN has ended.
+     - The control's bench (control part) and the own rows
+       ``late_input_errors`` and ``late_input_bits`` of the pattern bench,
+       in ``signoff/pending``.
+   * - 21
+     - The wordline's load in a write is 27.74 fF at tt (26.81 fF at ss),
+       not 22 to 23 fF, because the access channels on the low bitlines
+       turn fully on; a kick capacitor sized on 23 fF gives 88 mV at ss
+       and 63 mV at tt_lowc instead of 100 and 75.
+     - medium
+     - The kick capacitor is sized on the write state, and the boost bench
+       writes each row with one bitline of every column at VSS.
+     - ``row_io``'s device table sizes the kick capacitor on 27.7 fF. The
+       boost bench's peak and held rows at tt, ss, ff and tt_lowc (write
+       boost part) judge it.
+   * - 22
+     - The CI budget left out the pattern bench's length: three corners of
+       64 cycles on two cores came to 50 to 57 minutes with the CI of the
+       array's landing.
+     - medium
+     - The plan states the clock and the pattern's length, the bench
+       cell's cost is cut and measured before the block lands, and the
+       held boost at tt_lowc runs on a short bench of 16 writes.
+     - Bench cell costs 0.42 to 0.49 of its former time a sample, with
+       every figure unchanged within its resolution, and the whole CI on
+       two cores took 16.3 minutes against 23.2 (README, CI wall times and
+       Cost of bench cell). Each later landing records its CI time.
+
+Parts of the row periphery
+--------------------------
+
+The row periphery is at its design stage: its circuit, schematic and bench
+exist, and it is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - What could go wrong
+     - Covered by
+   * - Device table and schematic of ``row_io``
+     - A deselected row that drives or kicks its wordline, a pull-up still
+       on when the kick starts, a replica wordline that rises before the
+       latest wordline.
+     - Bench ``rows`` on the stand-in (the extracted array16x16 with
+       row_io's schematic beside it) in ``tests/test_rows.py``: the
+       deselected rise and the replica's lag at tt. The rows of
+       ``signoff/rows.toml`` judge them on ``array_rows`` once it is drawn,
+       and the boost bench of the write boost part judges the kick.
+   * - Bench rows
+     - A crossing on the wrong edge or level, the slowest rise or least lag
+       picked wrongly, a wordline that never rises counted as a figure.
+     - ``tests/test_rows.py``: crossings on written waveforms, unequal rises
+       and lags in both orders, a wordline that never reaches 90 %, a
+       missing or garbled waveform, cases just past each own limit, the
+       ports and inner nets it refuses, and the driver's rise against the
+       pull-up's current into the wordline's capacitance.

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import array, bitcell, magic, pair, sizing, tapstrap
-from .periphery import column
+from .periphery import column, row
 from .periphery import slice as columnslice
 
 BITCELLS = ("bitcell_minl", "bitcell", "bitcell_ratio")
@@ -15,7 +15,7 @@ STRAP_FOR = {variant: strap for strap, variant in STRAP_OF.items()}
 CUT_STRAP_OF = {"tapstrap_cut": "bitcell"}
 TILES = {"tile_minl": "bitcell_minl", "tile_ratio": "bitcell_ratio"}
 BLOCKS = ("dummy_row", "matched_pair", *TILES, "array_column", "array16x16")
-PERIPHERY = (column.NAME, column.ColumnPair.name)
+PERIPHERY = (column.NAME, column.ColumnPair.name, row.NAME)
 
 
 def dummy_row(sizes):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import pair, sizing
 from .build import BITCELLS, BLOCKS, PERIPHERY, STRAPS, arrays, column_pair
-from .periphery import column
+from .periphery import column, row
 
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
@@ -69,6 +69,7 @@ def schematics(sizes=None):
     files.update(pair.files())
     files.update(column.files())
     files.update(column_pair(sizes).files())
+    files.update(row.files())
     return files
 
 

@@ -519,6 +519,88 @@ below its start in the first read. `tests/test_column_rw.py` holds it to
 the bench cell's read current over BL7's capacitance with its devices, both
 at tt (see Second calculations).
 
+## Row periphery
+
+The row periphery `row_io` stands on the right of the array and drives its
+wordlines. Its circuit is set by a device table in
+`sustainbitcells/periphery/row.py`, which also writes its xschem
+schematic `xschem/row_io.sch` (marked as written by it). It is not drawn
+yet, so `unbuilt:cell:row_io` stays on `signoff/pending`.
+
+| port | use |
+|---|---|
+| A0 to A3 | row address |
+| WLEN | wordline enable; the selected wordline follows it |
+| RWLEN | replica wordline enable |
+| KICK | lifts the selected wordline above VDD through its kick capacitor |
+| WL0 to WL15 | wordlines, to the array's right side |
+| RWL | replica wordline, to the replica column |
+| VDD, VSS | supplies |
+
+Each row holds a NAND of the predecoded lines PA(r mod 4) and PB(r div 4),
+whose output `selb` drives the pull-down and, through an inverter, a NAND
+with `kickb` that drives the pull-up's gate. A NOR of `selb` and `kickdb`
+drives the row's kick node, which is high only on the selected row during
+a kick. WLEN enters through the predecoder of A1 and A0, so each row's NAND
+is gated by it. KICK turns every pull-up off through `kickb`, and two
+inverter delays later the selected row's kick node rises through `kickdb`,
+so that the pull-up is off before the wordline is lifted. The replica
+wordline's driver is a row's path with its other inputs at VDD, and gates
+that only load its nodes give them a row's fan-out.
+
+| device | size (um) | why |
+|---|---|---|
+| logic nfets and pfets | 0.42/0.35 | nfet_01v8_lvt is weakest at 0.15 um at ss and -40 C; with 0.15 um nfets the first schematic's wordline did not reach VDD/2 within 1.1 us of WLEN at ss |
+| wordline pull-up | 3 fingers of 0.42/0.5 | the only pfet on a boosted wordline, so its leakage sets the held boost at ff and 125 C |
+| wordline pull-down | 2 fingers of 0.42/0.35 | |
+| replica pull-up | 1 finger of 0.42/0.6 | RWL carries about 40 % of a wordline's load and must rise no earlier than the latest wordline |
+| kick capacitor | sky130_fd_pr__cap_mim_m3_1, 1.75 x 1.0 | 4.4 fF at tt by the kit's model, about 82 mV on a wordline of 27.7 fF in a write; the write boost part sizes it on its bench |
+
+The kick capacitor is a MIM capacitor of the kit: linear, with its bottom
+plate's own capacitance on the kick node rather than on the wordline, and
+extracted by Magic as a device. The kit's model grows each side by 0.15 um
+and takes 2.0 fF/um2 at nominal capacitance, and 0.055 um and 1.78 fF/um2
+at low, 0.245 um and 2.23 fF/um2 at high, so the capacitor is 4.4 fF, 3.4
+fF (-23 %) and 5.5 fF (+27 %). The wordline's gate load does not move with
+it, so VDD Cb / (Cb + C_WL) gives about 65 mV at the own corner tt_lowc and
+100 mV at ss with high capacitance, where the limit is 100 mV. A
+capacitor of gate oxide would track the load, but its capacitance would
+fall as the kick takes its channel out of inversion; that was not
+simulated here.
+
+### Bench rows
+
+Bench `rows` (`benches/rows.py`, with its measurement code in
+`sustainbitcells/analysis/wordline.py`) will run on the extracted
+`array_rows`, array16x16 with row_io beside it. It selects each of the 16
+rows in turn in one nominal transient, with KICK low, every bitline held
+at VDD, A and WLEN from the bench and RWLEN moving with WLEN. It prints the
+slowest rise from WLEN to the selected wordline at 90 % of VDD
+(`wordline_rise_ns`), the least time by which RWL crosses VDD/2 after the
+selected wordline (`replica_wordline_lag_ns`, at least 0), and the largest
+rise of any deselected wordline (`deselected_rise_mv`, at most 50). Until
+row_io is drawn, `tests/test_rows.py` runs it on a stand-in: the extracted
+array16x16 with row_io's schematic netlist beside it and RWL joined
+straight to its driver, without the route it will have along the bottom
+of the array. On that stand-in (design stage, not a sign-off):
+
+| corner | `wordline_rise_ns` | `replica_wordline_lag_ns` | `deselected_rise_mv` | wall time on one core |
+|---|---|---|---|---|
+| tt, 27 C | 18.04 | 0.87 | 8.6 | 115 s |
+| ss, -40 C | 162.4 | 44.6 | 1.7 | 174 s |
+| ff, 125 C | 8.37 | 0.28 | 12.9 | 112 s |
+
+The replica's pull-up was first two fingers of 0.42/0.5 um with no loads
+on its path, and RWL then crossed VDD/2 3.5, 35.8 and 1.9 ns before the
+latest wordline at tt, ss and ff. With a row's fan-out on its path it came
+0.47, 3.3 and 0.12 ns early, and one finger 0.6 um long then gave 0.78,
+42.3 and 0.25 ns with a kick capacitor of 2.3 x 1.0 um; the figures above
+are with the capacitor of 1.75 x 1.0 um. A deselected wordline rises when its neighbour rises, through their
+coupling in the array. `tests/test_rows.py` also compares the driver's
+rise at tt with the charge of the wordline's capacitance, from an AC run of
+the extracted WL7 and of row_io's own load on it, over the pull-up's
+current from a DC run, within 0.8 to 1.6.
+
 ## Sign-off
 
 `signoff run signoff/sram16x16.toml` judges DRC, LVS, extraction and LEF of
