@@ -865,9 +865,12 @@ took 35.7 and 43.0 minutes.
 
 ## Not built yet
 
-The row periphery with the boost, the replica timing with the replica
-column's slice, the control and the block with its pattern bench are not
-built yet. Their rows stand in `signoff/pending` (among them the read margin
-rows, which need the replica timing), and `doc/sram16x16.rst` describes the
-block as it will be built. The array, the column periphery and the
-primitives are the parts it is assembled from.
+The row periphery's layout (`row_io` and `array_rows`, with the rows of
+bench `rows` in `signoff/rows.toml`) and its boost, the replica timing with
+the replica column's slice, the control and the block with its pattern
+bench are not built yet. Their rows stand in `signoff/pending` (among them
+the read margin rows, which need the replica timing), and
+`doc/sram16x16.rst` describes the block as it will be built. The array,
+the column periphery and the primitives are the parts it is assembled
+from, and the row periphery's circuit and bench exist at their design
+stage.
