@@ -746,3 +746,114 @@ exist, and it is not drawn yet.
        missing or garbled waveform, cases just past each own limit, the
        ports and inner nets it refuses, and the driver's rise against the
        pull-up's current into the wordline's capacitance.
+
+Review of the row periphery
+---------------------------
+
+The row periphery's circuit, before it is drawn, was given to one reviewer
+with the plan, the issue and the device table with its netlist. The
+reviewer ran its own decks on the extracted array16x16 with row_io's
+schematic netlist beside it, RWL's route taken as 45 ohm and 5 fF, every
+storage node set by ``.nodeset``. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit's MIM model grows each side of the capacitor by 0.15 um
+       (0.245 um at high capacitance), so 1.75 x 1.0 um was 4.37, 5.54 and
+       3.39 fF at nominal, high and low capacitance, and a write at ss with
+       high capacitance peaked at 99.4 mV in the window and 105.1 mV over
+       the whole write.
+     - high
+     - A capacitor of 1.5 x 1.0 um. The reviewer's deck on the new netlist
+       gave 78.7 mV at tt, 64.5 mV at tt_lowc (63.4 mV held, against a need
+       of 47 mV), 89.3 mV at ss with high capacitance (90.4 mV over the
+       whole write) and 59.3 mV at ff.
+     - The reviewer's deck, rerun (not a bench of the sign-off). The boost
+       bench's peak and held rows at tt, ss, ff and tt_lowc (write boost
+       part), in ``signoff/pending``.
+   * - 2
+     - The kick chain was slow at ss: KICK to the kick node at 90 % took
+       106.5 ns, because single inverters drove 32 gates each and the kick
+       node rose through two single pfets in series.
+     - medium
+     - The buffers of ``kickb``, ``kickdb`` and ``kickdd`` are four fingers
+       wide and the kick node's pfets two. The kick node reaches 90 % 50.8,
+       9.2 and 4.3 ns after KICK at ss, tt and ff, and the pull-up's gate
+       is above 598 mV when the kick node passes 10 % at every corner.
+     - The reviewer's deck, rerun. The kick's timing and the boost bench
+       (write boost part).
+   * - 3
+     - The end of a write released in the wrong order: with KICK falling
+       first the pull-up turned on before the kick node fell, and the
+       wordline dipped 27 mV below VDD at tt and 47 mV at ss; with WLEN
+       falling first, the rising select coupled the floating wordline to
+       105 mV above VDD at ss.
+     - medium
+     - The pull-up's gate is a NAND of the select, ``kickb`` and
+       ``kickdd``, which turns the pull-up on two inverter delays after the
+       kick node falls. The dip at tt is now 1.6 mV, and at ss the whole
+       write stays under 90.4 mV. At ff the boost has drained to 0.7 mV by
+       the window's end, so the kick node's fall takes the wordline 49 mV
+       below VDD until the pull-up turns on, after the cell is written.
+       KICK must fall before WLEN by more than the kick chain's delay.
+     - The reviewer's deck, rerun. The boost bench measures the boost over
+       the whole write (write boost part); the control part holds the order
+       of KICK and WLEN.
+   * - 4
+     - The replica wordline's lag was uneven: +2.75, +89.4 and +0.89 ns at
+       tt, ss and ff with a pull-up of 0.42/0.6 um, so reads at ss lose
+       90 ns while ff keeps little margin.
+     - medium
+     - One finger of 0.42/0.55 um with four nfet gates on RWL: +0.28,
+       +29.8 and +0.34 ns at tt, ss and ff on the stand-in, whose RWL has
+       no route, the earliest case.
+     - Bench ``rows`` on the stand-in in ``tests/test_rows.py`` (tt) and
+       the row ``replica_wordline_lag`` of ``signoff/rows.toml`` on
+       ``array_rows`` with its drawn route, once drawn.
+   * - 5
+     - A bench of this array that leaves the cells' states to the operating
+       point finds 64 to 384 storage nodes at about 0.357 V, and two decks
+       that differ only in their stop time gave the wordline's rise 17 ns
+       apart at ss.
+     - medium
+     - Bench ``rows`` starts every storage node by ``.ic``. It does not
+       check that the cells keep their data during the run; that stays a
+       listed miss.
+     - ``tests/test_rows.py`` holds the ``.ic`` of every cell in the deck.
+   * - 6
+     - With KICK still high when the next WLEN rises, the new row's pull-up
+       never turns on and its wordline floats at 79 mV.
+     - low
+     - A requirement on the control: KICK is low before WLEN rises.
+     - The control part's bench, in ``signoff/pending``.
+   * - 7
+     - Nothing times KICK in a write: RWL runs in reads only, and the kick
+       needs the wordline at VDD, 243 ns after WLEN at ss.
+     - low
+     - The kick's timing from a replica of the wordline's rise, drawn in
+       row_io by the write boost part.
+     - The boost bench's ``wordline_ready`` row (write boost part).
+   * - 8
+     - At ff the held boost is the tail of a decay with a time constant of
+       about 22 ns, 0.92 mV after 100 ns, which meets its limit of 0 only
+       barely.
+     - low
+     - None yet; the pull-up's size is the lever, and the boost bench
+       judges it.
+     - The row ``boost_held_ff`` (write boost and block parts), in
+       ``signoff/pending``.
+
+The reviewer found the selection sound (deselected wordlines rose at most
+8.5, 1.7 and 12.8 mV at tt, ss and ff over reads of all 16 rows, and stayed
+within -0.17 and +2.1 mV during a kick), the pull-up off before every kick,
+no leakage path from other rows onto a boosted wordline, and the decoder's
+delay reasonable at 0.6 V. It did not have an extracted row_io, ran no
+mismatch samples, and drove its inputs with ideal 0.5 ns ramps.

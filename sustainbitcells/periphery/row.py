@@ -28,12 +28,13 @@ PULL_UP = (1.26, 0.5)
 PULL_DOWN = (0.84, 0.35)
 
 # RWL carries about 40 % of a wordline's load, so its pull-up is one finger
-# against a wordline's three, and longer, to reach VDD/2 at the replica
-# cells no earlier than the latest wordline. On the extracted array with this
-# schematic beside it, RWL came 0.87, 44.6 and 0.28 ns after the latest
-# wordline at tt, ss and ff; at 0.5 um, with a kick capacitor of 2.3 x 1.0 um,
-# it came 0.47, 3.3 and 0.12 ns early.
-REPLICA_PULL_UP = (0.42, 0.6)
+# against a wordline's three, a little longer, with four gates on RWL, to
+# reach VDD/2 at the replica cells no earlier than the latest wordline. On
+# the extracted array with this schematic beside it and RWL joined straight
+# to its driver, RWL came 0.28, 29.8 and 0.34 ns after the latest wordline at
+# tt, ss and ff; 0.5 um and no gates gave 1.06, 3.98 and 0.40 ns early.
+REPLICA_PULL_UP = (0.42, 0.55)
+REPLICA_LOAD = 4
 
 # Every device is drawn in fingers of the least width, one instance a finger.
 FINGER = LOGIC_W
@@ -53,10 +54,12 @@ def fingers(name, kind, drain, gate, source, size):
 # bottom plate, whose own capacitance to the substrate then loads only the
 # kick node's driver. The kit's model grows each side by 0.15 um and takes
 # 2.0 fF/um2 at tt (0.055 um and 1.78 fF/um2 at low capacitance, 0.245 um
-# and 2.23 fF/um2 at high), so 1.75 x 1.0 um is 4.4, 3.4 and 5.5 fF: about
-# 82 mV on a wordline of 27.7 fF in a write at tt, 65 mV at tt_lowc and
-# 100 mV at ss with high capacitance (boost = VDD Cb / (Cb + C_WL)).
-KICK_CAP = (1.75, 1.0)
+# and 2.23 fF/um2 at high), so 1.5 x 1.0 um is 3.8, 2.9 and 4.8 fF. The
+# pull-up's gate adds to the kick through its overlap with the wordline:
+# on the extracted array a write peaked at 76 mV at tt, 62 mV at tt_lowc,
+# 89 mV at ss with high capacitance and 57 mV at ff, where 1.75 x 1.0 um
+# gave 99 mV at ss.
+KICK_CAP = (1.5, 1.0)
 
 
 def row_devices(row):
@@ -73,17 +76,22 @@ def row_devices(row):
         Fet(f"IN_{row}", "nfet", sel, selb, "VSS", *n),
         Fet(f"IP_{row}", "pfet", sel, selb, "VDD", *p),
 
-        # pull-up gate: low while the row is selected and no kick is on
+        # Pull-up gate: low while the row is selected and no kick is on. It
+        # goes high on kickb, before the kick node rises, and low again only
+        # on kickdd, after the kick node has fallen, so that the wordline
+        # never dips below VDD when the kick ends.
         Fet(f"UN1_{row}", "nfet", pub, sel, f"um{row}", *n),
-        Fet(f"UN2_{row}", "nfet", f"um{row}", "kickb", "VSS", *n),
+        Fet(f"UN2_{row}", "nfet", f"um{row}", "kickb", f"un{row}", *n),
+        Fet(f"UN3_{row}", "nfet", f"un{row}", "kickdd", "VSS", *n),
         Fet(f"UP1_{row}", "pfet", pub, sel, "VDD", *p),
         Fet(f"UP2_{row}", "pfet", pub, "kickb", "VDD", *p),
+        Fet(f"UP3_{row}", "pfet", pub, "kickdd", "VDD", *p),
 
-        # kick node: high only on the selected row during a kick
+        # kick node: high only on the selected row during a kick, pulled up through two pfets of two fingers
         Fet(f"KN1_{row}", "nfet", kn, selb, "VSS", *n),
         Fet(f"KN2_{row}", "nfet", kn, "kickdb", "VSS", *n),
-        Fet(f"KP1_{row}", "pfet", f"km{row}", "kickdb", "VDD", *p),
-        Fet(f"KP2_{row}", "pfet", kn, selb, f"km{row}", *p),
+        *fingers(f"KP1_{row}_", "pfet", f"km{row}", "kickdb", "VDD", (2 * LOGIC_W, PFET_L)),
+        *fingers(f"KP2_{row}_", "pfet", kn, selb, f"km{row}", (2 * LOGIC_W, PFET_L)),
 
         # wordline driver
         *fingers(f"PU_{row}_", "pfet", wl, pub, "VDD", PULL_UP),
@@ -91,9 +99,9 @@ def row_devices(row):
     ]
 
 
-def inverter(name, out, into):
-    return [Fet(f"{name}N", "nfet", out, into, "VSS", LOGIC_W, NFET_L),
-            Fet(f"{name}P", "pfet", out, into, "VDD", LOGIC_W, PFET_L)]
+def inverter(name, out, into, fingers_wide=1):
+    return [*fingers(f"{name}N", "nfet", out, into, "VSS", (fingers_wide * LOGIC_W, NFET_L)),
+            *fingers(f"{name}P", "pfet", out, into, "VDD", (fingers_wide * LOGIC_W, PFET_L))]
 
 
 def nand(name, out, inputs):
@@ -131,10 +139,15 @@ def foot_devices():
         devices += nand(f"PBG{code}", f"pbn{code}", [line(3, code & 2), line(2, code & 1)])
         devices += inverter(f"PBI{code}", f"PB{code}", f"pbn{code}")
 
-    # kick buffers: the pull-ups turn off two inverter delays before the kick nodes rise
-    devices += inverter("KI1", "kickb", "KICK")
+    # Kick buffers: the pull-ups turn off two inverter delays before the
+    # kick nodes rise, and back on two after they fall. kickb, kickdb and
+    # kickdd each drive 32 gates, so their inverters are four fingers wide;
+    # with one finger the kick node took 106 ns at ss to reach 90 %.
+    devices += inverter("KI1", "kickb", "KICK", fingers_wide=4)
     devices += inverter("KI2", "kickd", "kickb")
-    devices += inverter("KI3", "kickdb", "kickd")
+    devices += inverter("KI3", "kickdb", "kickd", fingers_wide=4)
+    devices += inverter("KI4", "kickde", "kickdb")
+    devices += inverter("KI5", "kickdd", "kickde", fingers_wide=4)
 
     # The replica wordline's driver is a row's path with its other inputs at
     # VDD. Gates that only load a node give its predecoded line the four rows'
@@ -146,9 +159,10 @@ def foot_devices():
     devices += nand("RSG", "rselb", ["rpa", "VDD"])
     devices += inverter("RSI", "rsel", "rselb")
     devices += gate_load("RLS", "rselb", 1)
-    devices += nand("RUG", "rpub", ["rsel", "VDD"])
+    devices += nand("RUG", "rpub", ["rsel", "VDD", "VDD"])
     devices += fingers("RPU", "pfet", "RWL", "rpub", "VDD", REPLICA_PULL_UP)
     devices += fingers("RPD", "nfet", "RWL", "rselb", "VSS", PULL_DOWN)
+    devices += [Fet(f"RLW{index}", "nfet", "VSS", "RWL", "VSS", LOGIC_W, NFET_L) for index in range(REPLICA_LOAD)]
     return devices
 
 
@@ -193,14 +207,16 @@ def schematic():
                                          fet.nets(0), fet.width, fet.length)
         lines += drawn
         labels += found
+    first = 600 * (len(foot_devices()) // 30 + 1)
     for row in range(ROWS):
-        y = 2400 + 400 * row
-        for index, fet in enumerate(row_devices(row)):
+        y = first + 400 * row
+        devices = row_devices(row)
+        for index, fet in enumerate(devices):
             drawn, found = xschematic.device(fet.kind, f"M{fet.name}", 160 * index, y, fet.nets(0), fet.width,
                                              fet.length)
             lines += drawn
             labels += found
-        drawn, found = cap_lines(caps()[row], 160 * 17, y)
+        drawn, found = cap_lines(caps()[row], 160 * (len(devices) + 1), y)
         lines += drawn
         labels += found
     lines += xschematic.label_lines(labels)

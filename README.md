@@ -539,34 +539,51 @@ yet, so `unbuilt:cell:row_io` stays on `signoff/pending`.
 
 Each row holds a NAND of the predecoded lines PA(r mod 4) and PB(r div 4),
 whose output `selb` drives the pull-down and, through an inverter, a NAND
-with `kickb` that drives the pull-up's gate. A NOR of `selb` and `kickdb`
-drives the row's kick node, which is high only on the selected row during
-a kick. WLEN enters through the predecoder of A1 and A0, so each row's NAND
-is gated by it. KICK turns every pull-up off through `kickb`, and two
-inverter delays later the selected row's kick node rises through `kickdb`,
-so that the pull-up is off before the wordline is lifted. The replica
-wordline's driver is a row's path with its other inputs at VDD, and gates
-that only load its nodes give them a row's fan-out.
+with `kickb` and `kickdd` that drives the pull-up's gate. A NOR of `selb`
+and `kickdb` drives the row's kick node, which is high only on the
+selected row during a kick. WLEN enters through the predecoder of A1 and
+A0, so each row's NAND is gated by it. `kickb`, `kickdb` and `kickdd` are
+KICK after one, three and five inverters. When KICK rises, `kickb` turns
+every pull-up off two inverter delays before the selected row's kick node
+rises; when it falls, the kick node falls first and `kickdd` turns the
+pull-up back on two delays later, so that the pull-up never fights the
+kick. The replica wordline's driver is a row's path with its other inputs
+at VDD, and gates that only load its nodes give them a row's fan-out.
 
 | device | size (um) | why |
 |---|---|---|
 | logic nfets and pfets | 0.42/0.35 | nfet_01v8_lvt is weakest at 0.15 um at ss and -40 C; with 0.15 um nfets the first schematic's wordline did not reach VDD/2 within 1.1 us of WLEN at ss |
+| kick buffers of `kickb`, `kickdb` and `kickdd` | 4 fingers of 0.42/0.35 | each drives 32 gates; with one finger the kick node took 106 ns at ss to reach 90 % |
+| kick node's pfets | 2 fingers each of 0.42/0.35 | |
 | wordline pull-up | 3 fingers of 0.42/0.5 | the only pfet on a boosted wordline, so its leakage sets the held boost at ff and 125 C |
 | wordline pull-down | 2 fingers of 0.42/0.35 | |
-| replica pull-up | 1 finger of 0.42/0.6 | RWL carries about 40 % of a wordline's load and must rise no earlier than the latest wordline |
-| kick capacitor | sky130_fd_pr__cap_mim_m3_1, 1.75 x 1.0 | 4.4 fF at tt by the kit's model, about 82 mV on a wordline of 27.7 fF in a write; the write boost part sizes it on its bench |
+| replica pull-up | 1 finger of 0.42/0.55, and 4 nfet gates of 0.42/0.35 on RWL | RWL carries about 40 % of a wordline's load and must rise no earlier than the latest wordline |
+| kick capacitor | sky130_fd_pr__cap_mim_m3_1, 1.5 x 1.0 | 3.8 fF at tt by the kit's model; the write boost part sizes it on its bench |
 
 The kick capacitor is a MIM capacitor of the kit: linear, with its bottom
 plate's own capacitance on the kick node rather than on the wordline, and
 extracted by Magic as a device. The kit's model grows each side by 0.15 um
 and takes 2.0 fF/um2 at nominal capacitance, and 0.055 um and 1.78 fF/um2
-at low, 0.245 um and 2.23 fF/um2 at high, so the capacitor is 4.4 fF, 3.4
-fF (-23 %) and 5.5 fF (+27 %). The wordline's gate load does not move with
-it, so VDD Cb / (Cb + C_WL) gives about 65 mV at the own corner tt_lowc and
-100 mV at ss with high capacitance, where the limit is 100 mV. A
-capacitor of gate oxide would track the load, but its capacitance would
-fall as the kick takes its channel out of inversion; that was not
-simulated here.
+at low, 0.245 um and 2.23 fF/um2 at high, so the capacitor is 3.8 fF, 2.9
+fF (-23 %) and 4.8 fF (+27 %), while the wordline's gate load does not move
+with it. The pull-up's gate, which rises just before the kick, adds to the
+boost through its overlap with the wordline. The design review's deck
+(row 15 written on the extracted array16x16 with this schematic beside it,
+KICK 100 ns long, not a bench of the sign-off) gave these boosts above VDD:
+
+| corner | peak in the window (mV) | least held over the window (mV) |
+|---|---|---|
+| tt, 27 C | 78.7 | 76.9 |
+| tt_lowc (tt, low R and C) | 64.5 | 63.4 |
+| ss, -40 C, high C | 89.3 (90.4 over the whole write) | 89.3 |
+| ff, 125 C, low C | 59.3 | 0.71 |
+
+At ff the pull-up's leakage drains the boost back to VDD with a time
+constant of about 22 ns, so the held boost is the tail of that decay. When
+KICK then falls, the kick node takes the wordline about 49 mV below VDD
+until the pull-up turns on. A capacitor of gate oxide would track the
+wordline's load, but its capacitance would fall as the kick takes its
+channel out of inversion; that was not simulated here.
 
 ### Bench rows
 
@@ -584,19 +601,20 @@ array16x16 with row_io's schematic netlist beside it and RWL joined
 straight to its driver, without the route it will have along the bottom
 of the array. On that stand-in (design stage, not a sign-off):
 
-| corner | `wordline_rise_ns` | `replica_wordline_lag_ns` | `deselected_rise_mv` | wall time on one core |
+| corner | `wordline_rise_ns` | `replica_wordline_lag_ns` | `deselected_rise_mv` | wall time, nine runs on eight cores |
 |---|---|---|---|---|
-| tt, 27 C | 18.04 | 0.87 | 8.6 | 115 s |
-| ss, -40 C | 162.4 | 44.6 | 1.7 | 174 s |
-| ff, 125 C | 8.37 | 0.28 | 12.9 | 112 s |
+| tt, 27 C | 19.82 | 0.28 | 8.2 | 158 s |
+| ss, -40 C | 170.5 | 29.8 | 1.8 | 228 s |
+| ff, 125 C | 10.63 | 0.34 | 8.7 | 161 s |
 
 The replica's pull-up was first two fingers of 0.42/0.5 um with no loads
 on its path, and RWL then crossed VDD/2 3.5, 35.8 and 1.9 ns before the
-latest wordline at tt, ss and ff. With a row's fan-out on its path it came
-0.47, 3.3 and 0.12 ns early, and one finger 0.6 um long then gave 0.78,
-42.3 and 0.25 ns with a kick capacitor of 2.3 x 1.0 um; the figures above
-are with the capacitor of 1.75 x 1.0 um. A deselected wordline rises when its neighbour rises, through their
-coupling in the array. `tests/test_rows.py` also compares the driver's
+latest wordline at tt, ss and ff. With a row's fan-out on its path, one
+finger of 0.42/0.5 um still came 1.06, 3.98 and 0.40 ns early; 0.55 um with
+four gates on RWL gave the figures above. The route along the bottom of
+the array will add to RWL's load, which only delays it further. A
+deselected wordline rises when its neighbour rises, through their coupling
+in the array. `tests/test_rows.py` also compares the driver's
 rise at tt with the charge of the wordline's capacitance, from an AC run of
 the extracted WL7 and of row_io's own load on it, over the pull-up's
 current from a DC run, within 0.8 to 1.6.
