@@ -850,30 +850,33 @@ run.
 
 Measured on clean clones with an empty HOME, on this machine with `.ci/run`
 held to two cores by `taskset -c 0,1`: commit 122e40d before the narrowed
-searches of bench cell, and commit 5f5ab92 after them. Nothing else ran
-during the first run. During the second, a few short ngspice runs of the
-row periphery's design, about a minute in all, ran on the other cores. The
-times of single benches are the spans of their run folders, and the
-sign-off's groups run side by side.
+searches of bench cell, commit 5f5ab92 after them, and commit 8ab12d3 with
+the row periphery's design stage. Nothing else ran during the first run.
+During the second, a few short ngspice runs of the row periphery's design
+ran on the other cores for about a minute, and during the third a few Magic
+runs of seconds. The times of single benches are the spans of their run
+folders, and the sign-off's groups run side by side.
 
-| step | 122e40d | 5f5ab92 |
-|---|---|---|
-| install Debian and Python packages, check tools | 6 s | 4 s |
-| pytest, with the bench comparisons | 162 s (1115 tests) | 142 s (1223 tests) |
-| `signoff run`: DRC, LVS, extraction and LEF of fourteen cells | 12, 17, 17 and 4 s | 10, 14, 14 and 3 s |
-| `signoff run`: bench cell, 280 runs at seven corners | 602 s | 256 s |
-| `signoff run`: bench pair, 120 runs at three corners | 17 s | 17 s |
-| `signoff run`: bench column, 121 runs | 42 s | 43 s |
-| `signoff run`: bench array_caps, 3 nominal runs | 24 s | 12 s |
-| `signoff run`: bench senseamp, 120 runs at three corners | 370 s | 380 s |
-| `signoff run`: bench column_rw, 3 nominal runs | 29 s | 23 s |
-| `signoff run`: all benches (group spec) | 1072 s | 759 s |
-| `signoff run`: faults access_l_min, replica_length and guard_ring_removed | 130 s | 59 s |
-| `make test` | 1384 s | 975 s |
-| whole `.ci/run` | 1390 s (23.2 minutes) | 979 s (16.3 minutes) |
+| step | 122e40d | 5f5ab92 | 8ab12d3 |
+|---|---|---|---|
+| install Debian and Python packages, check tools | 6 s | 4 s | 5 s |
+| pytest, with the bench comparisons | 162 s (1115 tests) | 142 s (1223 tests) | 289 s (1319 tests) |
+| `signoff run`: DRC, LVS, extraction and LEF of fourteen cells | 12, 17, 17 and 4 s | 10, 14, 14 and 3 s | 9, 13, 13 and 4 s |
+| `signoff run`: bench cell, 280 runs at seven corners | 602 s | 256 s | 242 s |
+| `signoff run`: bench pair, 120 runs at three corners | 17 s | 17 s | 18 s |
+| `signoff run`: bench column, 121 runs | 42 s | 43 s | 37 s |
+| `signoff run`: bench array_caps, 3 nominal runs | 24 s | 12 s | 11 s |
+| `signoff run`: bench senseamp, 120 runs at three corners | 370 s | 380 s | 361 s |
+| `signoff run`: bench column_rw, 3 nominal runs | 29 s | 23 s | 12 s |
+| `signoff run`: all benches (group spec) | 1072 s | 759 s | 710 s |
+| `signoff run`: faults access_l_min, replica_length and guard_ring_removed | 130 s | 59 s | 59 s |
+| `make test` | 1384 s | 975 s | 1071 s |
+| whole `.ci/run` | 1390 s (23.2 minutes) | 979 s (16.3 minutes) | 1076 s (17.9 minutes) |
 
 Bench cell's span fell from 602 s to 256 s, and the fault access_l_min,
-which runs bench cell at one corner, took 59 s against 130 s. The column
+which runs bench cell at one corner, took 59 s against 130 s. The row
+periphery's design stage adds about 2.5 minutes of pytest, most of it one
+run of bench rows at tt on its stand-in (`tests/test_rows.py`). The column
 periphery added about 8 minutes to the first run: bench senseamp, bench
 column_rw, the tests of the slice and its benches (91 s on the same two
 cores), and the extraction and drawn checks of column_io and column_pair.
