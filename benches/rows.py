@@ -97,30 +97,8 @@ def timing(corner):
 # netlist
 
 def subcircuits(text):
-    """Return {name: (ports, element lines as words)} of every subcircuit, names in lower case."""
-    found = {}
-    current = None
-    for line in netcap.lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise RowsError(f"subcircuit {current} has no .ends")
-            if len(words) < 2:
-                raise RowsError(f"a .subckt line without a name: {line!r}")
-            current = words[1].lower()
-            if current in found:
-                raise RowsError(f"two subcircuits named {words[1]}")
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif keyword.startswith(".ends"):
-            if current is None:
-                raise RowsError(".ends outside a subcircuit")
-            current = None
-        elif current is not None and not keyword.startswith("."):
-            found[current][1].append(words)
-    if current is not None:
-        raise RowsError(f"subcircuit {current} has no .ends")
-    return found
+    """Return {name: (ports, element lines as words)} of every subcircuit, names and ports in lower case."""
+    return netcap.subcircuits(text, RowsError)
 
 
 def ports(text):

@@ -36,6 +36,37 @@ def lines(text):
     return joined
 
 
+
+def subcircuits(text, error=NetcapError):
+    """Return {name: (ports, element lines as words)} of every subcircuit, names and ports in lower case.
+
+    A bench passes its own error class, so that a netlist it cannot read
+    fails with its own kind of error.
+    """
+    found = {}
+    current = None
+    for line in lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise error(f"subcircuit {current} has no .ends")
+            if len(words) < 2:
+                raise error(f"a .subckt line without a name: {line!r}")
+            current = words[1].lower()
+            if current in found:
+                raise error(f"two subcircuits named {words[1]}")
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword.startswith(".ends"):
+            if current is None:
+                raise error(".ends outside a subcircuit")
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            found[current][1].append(words)
+    if current is not None:
+        raise error(f"subcircuit {current} has no .ends")
+    return found
+
 def capacitors(text):
     """Return [(name, node, node, farads)] of every capacitor of a netlist."""
     found = []

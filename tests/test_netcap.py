@@ -61,3 +61,32 @@ def test_a_leading_continuation_fails():
 def test_negative_capacitance_fails():
     with pytest.raises(netcap.NetcapError, match="negative"):
         netcap.capacitors("C0 a b -1f\n")
+
+
+# subcircuits
+def test_subcircuits_give_ports_and_elements_in_lower_case():
+    text = ".subckt Cell A B\nX1 A B Inner\n.ends\n.subckt inner p q\nR1 p q 1k\n.ends\n"
+    found = netcap.subcircuits(text)
+    print(f"subcircuits: {found}")
+
+    assert found["cell"] == (["a", "b"], [["X1", "A", "B", "Inner"]])
+    assert found["inner"][0] == ["p", "q"]
+
+
+class BenchError(ValueError):
+    pass
+
+
+@pytest.mark.parametrize("text, problem", [
+    (".subckt a x\n.subckt b y\n.ends\n", "has no .ends"),
+    (".ends\n", ".ends outside"),
+    (".subckt\n.ends\n", "without a name"),
+    (".subckt a x\n.ends\n.subckt A y\n.ends\n", "two subcircuits"),
+    (".subckt a x\nR1 x 0 1k\n", "has no .ends"),
+])
+@pytest.mark.parametrize("error", [netcap.NetcapError, BenchError])
+def test_garbled_subcircuits_fail_with_the_caller_s_error(text, problem, error):
+    print(f"netlist {text!r}")
+
+    with pytest.raises(error, match=problem):
+        netcap.subcircuits(text, error)
