@@ -217,6 +217,11 @@ the control will set the block's.
      - 10 ns
      - 45 ns
 
+This timing holds at VDD = 0.6 V. On the extracted ``column_pair`` at ss,
+-40 C and 0.57 V, the low end of the supply range, it fails: the precharge
+after a write falls short, so a bitline pulled low in a write is not
+precharged when the next read starts, and bits are read back wrong.
+
 With that timing, in the sign-off run of the column periphery's landing
 (``doc/runs/signoff-2026-12-25-column.md``):
 
@@ -300,10 +305,13 @@ Read cycle and clock
 The wordline rises with the replica wordline, and sense enable fires when
 the replica bitline crosses its detector's threshold. The datasheet gives the
 least clock high time as one fixed number, the greater of the write window
-and the read time at ss and -40 C with a slow replica column, up to data held
-in the output latches. The bench runs the read at that fixed high time with
-the k replica cells made slow on purpose, their read current lowered to the
-mean minus 4 sigma of the mean of k cells from the ``iread_log`` statistics.
+and the read time at ss, -40 C and 0.57 V (the low end of the supply range)
+with a slow replica column, up to data held in the output latches. The clock
+low time must cover the precharge after a write under the same conditions,
+because that is where the column is slowest. The bench runs the read at that
+fixed high time with the k replica cells made slow on purpose, their read
+current lowered to the mean minus 4 sigma of the mean of k cells from the
+``iread_log`` statistics.
 The own row ``clock_high_slack_ss`` holds the fixed high time less that read
 time at or above 0 ns.
 

@@ -398,9 +398,9 @@ the equaliser are 1 um long, because at ff and 125 C a 0.5 um pfet leaks
 about 95 nA into a falling bitline and a 1 um one about 12 nA. The write
 driver has six stacks a bitline because with two the written bitline sat at
 27 mV at ff and 125 C and raised the 4 sigma cell's write need by 38 mV (see
-the review in `doc/design_review.rst`). The kick capacitors were added
-after the first drawing of the slice, whose sense offset sigma at ss was
-7.8 mV; with them it was 4.0 mV on the same seeds.
+the review in `doc/design_review.rst`). With the kick capacitors the
+sense offset sigma at ss is 5.231 mV in column 0 and 4.652 mV in column 1
+(the table below).
 
 The layout runs down the slice: the VDD and PCH_B rails, the n-well tap,
 one chain of precharge, equaliser and keepers, the data inverters, the
@@ -706,9 +706,12 @@ Every bitcell row and goal of the specification is met at tt, ss and ff: the
 SNM goals (at least 0 and 50 mV), the write boost (at most 100 mV), the read
 to leak ratio (at least 10, every sample at least 473) and the SNM check (at
 most 3 mV, worst 0.76 mV). The static power per cell is 125 pW at tt,
-0.0053 pW at ss and 70 nW at ff. At sf both skewed corners meet every row. At
-fs the hold and write rows fail, and they stand in `signoff/pending` with
-their figures, because the area row forbids the length they need.
+0.0053 pW at ss and 70 nW at ff. At sf both skewed corners meet every row.
+At fs and -40 C the write boost mean and its 4 sigma goal fail, and so does
+the hold SNM goal. At fs and 125 C the hold SNM mean and its 4 sigma goal
+fail, and so do the read SNM and read to leak goals. They stand in
+`signoff/pending` with their figures, because the area row forbids the
+length they need.
 
 ### Cost of bench cell
 
